@@ -5,10 +5,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := jacora_bitcell jacora_row_driver jacora_precharge jacora_write_driver \
           jacora_sense_amp jacora_replica_chain
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+BUILT_SPICE := build/spice/jacora_bitcell_load.spice \
+               $(foreach sequence,pattern power standby,build/spice/$(sequence)_stimulus.inc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlists test signoff clean
 
-all: venv netlists
+all: venv netlists $(BUILT_SPICE)
 
 # PYTHON ENVIRONMENT
 venv: build/venv/.ready
@@ -32,12 +35,20 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ \
 	  || { echo "xschem wrote no .subckt $* from $<"; cat $@.log; rm -f $@; exit 1; }
 
+# BUILT SPICE
+build/spice/jacora_bitcell_load.spice: build/netlist/jacora_bitcell.spice jacora/loadcell.py | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m jacora.loadcell $< $@
+
+build/spice/%_stimulus.inc: jacora/sequence.py | venv
+	$(PYTHON) -m jacora.sequence $* $@
+
 # CHECKS
 test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/jacora.toml
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,0 +1,54 @@
+import subprocess
+import sys
+from pathlib import Path
+
+from jacora.sequence import (HOLD, SETUP, checkerboard, pattern_accesses, pin_waveforms,
+                             rise_time, stimulus, checked_cells)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_checkerboard_alternates_by_word_and_bit():
+    assert checkerboard(0) == 0xAAAA
+    assert checkerboard(1) == 0x5555
+    assert checkerboard(0, inverse=True) == 0x5555
+
+
+def test_pattern_writes_and_reads_every_word_both_ways():
+    accesses = pattern_accesses()
+    for word in range(16):
+        written = {access.data for access in accesses if access.write and access.address == word}
+        assert written == {checkerboard(word), checkerboard(word, True)}
+        assert sum(1 for access in accesses if not access.write and access.address == word) >= 2
+    assert accesses[-1].address == 15 and not accesses[-1].write
+    assert accesses[-2].data == checkerboard(15)
+
+
+def test_pins_are_valid_only_around_the_edge():
+    accesses = pattern_accesses()
+    waves = pin_waveforms(accesses, window=True)
+    address_bit = waves["A0"]
+    cycle = 3
+    rise = rise_time(cycle)
+    assert (rise - SETUP, 1) in address_bit
+    assert (rise + HOLD, 0) in address_bit
+
+
+def test_start_state_is_the_inverse_of_the_first_write():
+    text = stimulus(pattern_accesses()[:1], True, [(0, 0), (0, 1)], "xa")
+    assert ".ic v(xa.xcell_0_0.q)={vdd} v(xa.xcell_0_0.nq)=0" in text
+    assert ".ic v(xa.xcell_0_1.q)=0 v(xa.xcell_0_1.nq)={vdd}" in text
+
+
+def test_checked_cells_are_word_15_and_column_15():
+    cells = checked_cells()
+    assert len(cells) == 31 == len(set(cells))
+    assert all(row == 15 or column == 15 for row, column in cells)
+
+
+def test_committed_netlists_match_their_generator(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "spice" / "gen_netlists.py"), str(tmp_path)],
+                   check=True)
+    for name in ("jacora_array", "jacora_array_pattern", "jacora_macro"):
+        generated = (tmp_path / f"{name}.spice").read_text()
+        assert generated == (ROOT / "spice" / f"{name}.spice").read_text(), name
