@@ -79,7 +79,7 @@ def analyse(vectors, accesses, vdd):
         if sample > times[-1]:
             raise PatternError(f"the run ends before cycle {cycle} is sampled")
 
-        if access.write:
+        if access.write and access.enable:
             memory[access.address] = access.data
 
         # CELLS
@@ -101,7 +101,7 @@ def analyse(vectors, accesses, vdd):
         clock_edge = None
         for bit in range(BITS):
             level = value_at(vectors, f"q{bit}", sample)
-            if access.write:
+            if access.write or not access.enable:
                 if bit in last_read and not sampled_as(level, last_read[bit], vdd):
                     counts["q_hold_errors"] += 1
                 continue

@@ -79,10 +79,8 @@ def macro():
     lines.append("xarray " + " ".join(ports()) + " jacora_array")
 
     # WIRE LOADS
-    # The column enables and the latched data run along the 16 columns.
-    for net in ("PRE_B", "WDEN", "SAE"):
-        for bit in bits:
-            lines.append(f"xwire_{net.lower()}_{bit} {net} VSS cparasitic C={ROW_SEGMENT_FF}f")
+    # The columns carry their own share of PRE_B, WDEN and SAE. The latched
+    # data runs from the control block to each column.
     for bit in bits:
         lines.append(f"xwire_dl{bit} DL{bit} VSS cparasitic C={2 * ROW_SEGMENT_FF}f")
 

@@ -24,6 +24,8 @@ def ideal_run(accesses, delays=None, end=None):
     memory = {}
     for cycle, access in enumerate(accesses):
         rise = rise_time(cycle)
+        if not access.enable:
+            continue
         if access.write:
             memory[access.address] = access.data
             for row, column in cells:
@@ -84,6 +86,16 @@ def test_output_that_moves_in_a_write_is_a_hold_error():
     vectors["v(q15)"] = np.where(glitch, VDD - vectors["v(q15)"], vectors["v(q15)"])
     figures = analyse(vectors, accesses, VDD)
     assert figures["q_hold_errors"] == 1
+
+
+def test_output_that_moves_with_enable_low_is_a_hold_error():
+    accesses = pattern_accesses()
+    vectors = ideal_run(accesses)
+    idle = next(cycle for cycle, access in enumerate(accesses) if not access.enable)
+    times = vectors["time"]
+    glitch = (times > rise_time(idle) + 1e-9) & (times < rise_time(idle + 1))
+    vectors["v(q0)"] = np.where(glitch, VDD - vectors["v(q0)"], vectors["v(q0)"])
+    assert analyse(vectors, accesses, VDD)["q_hold_errors"] == 1
 
 
 def test_a_read_that_does_not_toggle_fails():

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic alone.
+Each finding below was met by a change to the plan, and each names the bench,
+test or part that covers it. Where that part is not built yet, the finding
+stays open on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A write that flips the cell. When CD_END reconnects the capacitor it
+       still holds the old data, and charge sharing throws q and nq back.
+     - serious
+     - The write is a rewrite: after CD_END the write drivers rewrite the
+       cell with the capacitor attached, while WWL is still high. The row
+       driver closes the gates through weak devices to limit the surge.
+     - ``read_margin`` (row ``write_complete``, both polarities, every
+       corner), and the cell checks of ``pattern`` after every write.
+   * - 2
+     - ss at 1.08 V and -40 C. Neither gate device is above threshold near
+       mid-rail, so one gate resistance a corner misses the critical charge
+       by about 20 %.
+     - serious
+     - The model takes the gate conductance against node voltage from a DC
+       sweep at each corner, with the far node's pull-up.
+     - The model and its ``model_agreement`` row, not built yet.
+   * - 3
+     - ss. Regeneration near the trip point takes nanoseconds, so a flip
+       judged 2 ns after the pulse overstates the critical charge.
+     - serious
+     - The flip is decided from the settled state 50 ns after the pulse, and
+       the state must be resolved to 0.8 VDD.
+     - ``qcrit`` at every corner; ``tests/test_flip.py`` on a slowly
+       regenerating waveform.
+   * - 4
+     - The slowest read and the lowest ratio fall at no locked corner.
+     - serious
+     - sf is 1.08 V and 105 C with wcs passives, fs is 1.32 V and -40 C
+       with bcs passives.
+     - Every row run at every corner. The crossings outside CI are not run
+       yet.
+   * - 5
+     - The pattern. Load cells without a read stack leave 15 sense amplifiers
+       floating, a read that does not toggle gives no edge to time, and the
+       first read starts from a metastable SR latch.
+     - serious
+     - The load cell keeps one read stack with its gate tied high. The SR
+       latches start from ``.ic``. Bits are sampled 0.5 ns before the next
+       edge, access is timed only on toggling reads, and a last write and
+       read of word 15 makes every checked bit toggle both ways.
+     - ``pattern`` at every corner; ``tests/test_pattern.py``.
+   * - 6
+     - CPU time of the whole sign-off.
+     - moderate
+     - The pattern is held to about 2500 devices with a set maximum step,
+       and records its steps a cycle.
+     - The CPU time of each bench at tt in the README; the time of the whole
+       of CI on 8 cores.
+   * - 7
+     - ff at 105 C. Leakage grows 25 to 45 times from tt.
+     - moderate
+     - 50 nA target at tt; idle periphery paths use small or stacked devices.
+     - ``leakage`` at tt and ff.
+   * - 8
+     - The kit's fast corner. A controller launching on the rising edge
+       breaks the macro's 0.5 ns hold.
+     - moderate
+     - The controller launches the macro-side pins on the falling edge and
+       the flow constrains them.
+     - The controller and its flow, not built yet. The macro's own pattern
+       already drives every pin valid only from 1 ns before to 0.5 ns after
+       the rising edge.
+   * - 9
+     - Power and leakage of the full array. Cells that start at their
+       symmetric point draw milliamperes.
+     - moderate
+     - Every cell starts from ``.ic`` with q, nq, qc and nqc consistent, and
+       the window opens after settling.
+     - ``power`` and ``leakage``, which also print ``unresolved_cells``.
+   * - 10
+     - A write, or EN low with the clock running. The sense amplifier fires
+       on equal bitlines and Q changes between reads.
+     - moderate
+     - The replica chain starts only in an enabled cycle, and SAE is gated
+       with the read enable.
+     - ``pattern`` counts a Q that moves in a write or in its cycle with EN
+       low as an error.
+   * - 11
+     - Any corner. A ratio from two 1 % brackets can round up past the
+       limit, and a bracket that never flips returns its bound.
+     - moderate
+     - The ratio is the largest hardened charge that holds over the smallest
+       open-gate charge that flips. Both bracket ends are simulated, and the
+       bench fails when either is wrong.
+     - ``tests/test_qcrit.py`` with a known threshold, a bad and a swapped
+       bracket.
+   * - 12
+     - The user's pins pass through the March C- controller while timing is
+       given only at the macro. A registered mux output lets a legal late
+       address change write the old word. A combinational path adds its
+       delay to the macro's own 1 ns setup.
+     - serious
+     - The controller registers only its test-mode signals and passes the
+       functional pins through its mux combinationally. Setup and hold are
+       given at the controller's user pins, the flow constrains those
+       paths, and the pattern deck with the controller drives its pins at
+       those limits.
+     - The controller, its flow and the pattern with the controller, not
+       built yet.
