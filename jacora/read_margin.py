@@ -1,0 +1,154 @@
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ["time", "v(clk)", "v(en)", "v(we)", "v(d0)", "v(sae)", "v(wwl)",
+           "v(xdut.q)", "v(xdut.nq)", "v(xdut.qc)", "v(xdut.nqc)",
+           "v(rbl)", "v(rblb)", "v(q)", "v(vdd)"]
+DATA_FILE = "read_margin.dat"
+SAMPLE_BEFORE_EDGE = 1e-9
+COMPLETE_FRACTION = 0.9
+
+
+def load(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+        missing = [name for name in COLUMNS if name not in header]
+        if missing:
+            raise ValueError(f"{path}: no column {', '.join(missing)}")
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise ValueError(f"{path}: unreadable data ({error})") from None
+    if table.shape[0] < 10 or table.shape[1] != len(header):
+        raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, "
+                         f"header has {len(header)}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: data not finite")
+    time = table[:, header.index("time")]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return {name: table[:, header.index(name)] for name in COLUMNS}
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, stop = signal[index], signal[index + 1]
+    share = (level - start) / (stop - start)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def value_at(data, name, when):
+    return float(np.interp(when, data["time"], data[name]))
+
+
+def completion(data, start, stop, bit, vdd):
+    # the time after which both node pairs stay split the new way until stop
+    time = data["time"]
+    sign = 1.0 if bit else -1.0
+    inside = (time >= start) & (time <= stop)
+    latch = sign * (data["v(xdut.q)"] - data["v(xdut.nq)"])[inside]
+    plates = sign * (data["v(xdut.qc)"] - data["v(xdut.nqc)"])[inside]
+    good = (latch > COMPLETE_FRACTION * vdd) & (plates > COMPLETE_FRACTION * vdd)
+    if not good[-1]:
+        return None
+    bad = np.nonzero(~good)[0]
+    if bad.size == 0:
+        return time[inside][0]
+    return time[inside][bad[-1] + 1]
+
+
+def analyse(data):
+    time = data["time"]
+    vdd = float(np.median(data["v(vdd)"]))
+    if vdd <= 0:
+        raise ValueError("supply is not positive")
+    half = vdd / 2
+    edges = crossings(time, data["v(clk)"], half, rising=True)
+    if edges.size < 2:
+        raise ValueError("fewer than two rising clock edges")
+    period = float(np.median(np.diff(edges)))
+    ends = np.append(edges[1:], edges[-1] + period)
+    if ends[-1] > time[-1] + 1e-12:
+        raise ValueError("the data stops before the last access ends")
+
+    writes, reads, stored = [], [], None
+    for start, stop in zip(edges, ends):
+        if value_at(data, "v(en)", start) < half:
+            continue
+        if value_at(data, "v(we)", start) > half:
+            bit = value_at(data, "v(d0)", start) > half
+            wwl_fall = crossings(time, data["v(wwl)"], half, rising=False)
+            wwl_fall = wwl_fall[(wwl_fall > start) & (wwl_fall < stop)]
+            if wwl_fall.size == 0:
+                raise ValueError(f"write at {start * 1e9:.2f} ns: WWL never falls")
+            done = completion(data, start, wwl_fall[0], bit, vdd)
+            if done is None:
+                late = completion(data, wwl_fall[0], stop, bit, vdd)
+                done = stop if late is None else late
+                if late is None:
+                    print(f"write at {start * 1e9:.2f} ns: not complete by the next edge")
+            writes.append((start, bit, done, wwl_fall[0]))
+            stored = bit
+        else:
+            if stored is None:
+                raise ValueError(f"read at {start * 1e9:.2f} ns comes before any write")
+            sae_rise = crossings(time, data["v(sae)"], half, rising=True)
+            sae_rise = sae_rise[(sae_rise > start) & (sae_rise < stop)]
+            if sae_rise.size == 0:
+                raise ValueError(f"read at {start * 1e9:.2f} ns: SAE never rises")
+            split = abs(value_at(data, "v(rbl)", sae_rise[0])
+                        - value_at(data, "v(rblb)", sae_rise[0]))
+            output = value_at(data, "v(q)", stop - SAMPLE_BEFORE_EDGE)
+            valid = abs(output - half) > 0.3 * vdd
+            reads.append((start, stored, split, valid and (output > half) == stored))
+
+    for bit in (False, True):
+        if not any(entry[1] == bit for entry in writes):
+            raise ValueError(f"no write of {int(bit)}")
+        if not any(entry[1] == bit for entry in reads):
+            raise ValueError(f"no read of {int(bit)}")
+    return writes, reads
+
+
+def report(writes, reads):
+    for start, bit, done, wwl_fall in writes:
+        print(f"write {int(bit)} at {start * 1e9:.2f} ns: complete at "
+              f"{(done - start) * 1e9:.3f} ns, WWL falls at {(wwl_fall - start) * 1e9:.3f} ns")
+    for start, bit, split, correct in reads:
+        print(f"read {int(bit)} at {start * 1e9:.2f} ns: split {split * 1e3:.1f} mV, "
+              f"{'correct' if correct else 'wrong'}")
+    figures = {
+        "split_mv": min(entry[2] for entry in reads) * 1e3,
+        "write_slack_ns": min(entry[3] - entry[2] for entry in writes) * 1e9,
+        "write_complete_ns": max(entry[2] - entry[0] for entry in writes) * 1e9,
+        "read_errors": sum(1 for entry in reads if not entry[3]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return figures
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], DATA_FILE)
+    else:
+        print("no data file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        report(*analyse(load(path)))
+    except (OSError, ValueError) as error:
+        print(f"read_margin: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

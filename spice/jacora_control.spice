@@ -1,0 +1,71 @@
+.subckt jacora_control CLK EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ AL0 AL1 AL2 AL3 WREN RDEN CDEN PRE_B WDEN SAE DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 VDD VSS
+
+* CLOCK
+* The latches get their own clock branch, so that their gate load stays off
+* the path from CLK to the row enables.
+xclk1 clk_b CLK VDD VSS sg13g2_inv_1
+xclk2 clk_i clk_b VDD VSS sg13g2_inv_2
+xclk3 clk_p clk_b VDD VSS sg13g2_inv_1
+
+* INPUT LATCHES
+* Every latch is transparent while CLK is low and holds through the access phase.
+xlen en_l EN clk_i VDD VDD VSS sg13g2_dllrq_1
+xlwe we_l WE clk_i VDD VDD VSS sg13g2_dllrq_1
+xla0 AL0 A0 clk_i VDD VDD VSS sg13g2_dllrq_1
+xla1 AL1 A1 clk_i VDD VDD VSS sg13g2_dllrq_1
+xla2 AL2 A2 clk_i VDD VDD VSS sg13g2_dllrq_1
+xla3 AL3 A3 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld0 DL0 D0 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld1 DL1 D1 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld2 DL2 D2 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld3 DL3 D3 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld4 DL4 D4 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld5 DL5 D5 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld6 DL6 D6 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld7 DL7 D7 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld8 DL8 D8 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld9 DL9 D9 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld10 DL10 D10 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld11 DL11 D11 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld12 DL12 D12 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld13 DL13 D13 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld14 DL14 D14 clk_i VDD VDD VSS sg13g2_dllrq_1
+xld15 DL15 D15 clk_i VDD VDD VSS sg13g2_dllrq_1
+
+* ACCESS PHASE
+xact act_b clk_p en_l VDD VSS sg13g2_nand2_1
+xstart start act_b VDD VSS sg13g2_inv_1
+xweb we_b we_l VDD VSS sg13g2_inv_1
+xrd rd_b start we_b VDD VSS sg13g2_nand2_1
+xwrn wr_b start we_l VDD VSS sg13g2_nand2_1
+
+* REPLICA TIMING
+xchain start sae_tap cd_end VDD VSS jacora_replica_chain
+
+* READ ENABLES
+xrden RDEN rd_b VDD VSS sg13g2_inv_2
+xpre PRE_B rd_b VDD VSS sg13g2_inv_2
+xsaeg sae_n sae_tap RDEN VDD VSS sg13g2_nand2_1
+xsae SAE sae_n VDD VSS sg13g2_inv_4
+
+* WRITE ENABLES
+* WREN is set once CDEN is up and held until the access phase ends, so that
+* WWL rises after CD and the capacitor is cut off before the drivers reach
+* the latch.
+xwr wr wr_b VDD VSS sg13g2_inv_1
+xcdg cden_n wr_b cd_end VDD VSS sg13g2_nor2_1
+xcden CDEN cden_n VDD VSS sg13g2_buf_2
+xwset wren_n CDEN WREN wr VDD VSS sg13g2_o21ai_1
+xwren WREN wren_n VDD VSS sg13g2_inv_2
+xwden WDEN wr_b VDD VSS sg13g2_inv_2
+
+* WIRE LOADS
+xcw1 clk_i VSS cparasitic C=3f
+xcw7 clk_p VSS cparasitic C=1f
+xcw2 start VSS cparasitic C=1f
+xcw3 rd_b VSS cparasitic C=1f
+xcw4 wr_b VSS cparasitic C=1f
+xcw5 sae_tap VSS cparasitic C=1f
+xcw6 cd_end VSS cparasitic C=1f
+.ends
