@@ -1,54 +1,71 @@
-sa_offset: sense amplifier input offset from a stepped differential input
+sa_offset: sense amplifier input offset from a slow differential ramp
 
-* SWEEP
-* Two clocks at +-vsplit give the SAE-to-Q delay, then the input steps up through the range and back
-* down. The two sweeps sit a half step apart and neither grid holds 0 V, so no decision is ever made
-* on equal inputs.
-.param tcycle=2n tsae=0.8n tfirst=2n
-.param vsplit=0.05 vstep=1m nsweep=80 vcm={vdd}
+* TIMING
+* Decision k is made at the SAE edge at tfirst + k*tcycle. Decisions 0 and 1 see +-vsplit and give
+* the SAE-to-Q delay of each polarity. The ramp then rises one vstep a cycle over nsweep decisions
+* and falls back over nsweep more, a half step apart from the rising grid, so neither sweep decides
+* on exactly 0 V and their mean has half a step of resolution.
+.param tcycle=4n tsae=2.5n tfirst=2n tedge=50p
+.param vsplit=0.05 vstep=2m nsweep=50
+.param vcm={vdd - 0.06}
 .param vrange={nsweep*vstep/2}
-.param tstop={tfirst + (2 + 2*nsweep + 1)*tcycle}
-.func vdiff(k) {k < 0.5 ? vsplit : k < 1.5 ? -vsplit :
-+ k < 1.5 + nsweep ? -vrange + (k - 2 + 0.25)*vstep :
-+ k < 1.5 + 2*nsweep ? vrange - (k - 2 - nsweep + 0.25)*vstep : vrange - (nsweep - 1 + 0.25)*vstep}
-.func cycle(t) {floor((t - tfirst + 0.5*tcycle)/tcycle)}
-.func edge(t) {min(max(((t - tfirst + 0.5*tcycle)/tcycle - cycle(t))/0.05, 0), 1)}
-.func vin(t) {vdiff(cycle(t) - 1) + (vdiff(cycle(t)) - vdiff(cycle(t) - 1))*edge(t)}
+.param tup={tfirst + 2*tcycle}
+.param ttop={tfirst + (nsweep + 1)*tcycle}
+.param tdown={tfirst + (nsweep + 2)*tcycle}
+.param tend={tfirst + (2*nsweep + 1)*tcycle}
+.param tstop={tfirst + (2*nsweep + 2.5)*tcycle}
+.param vlow={-vrange + 0.25*vstep}
+.param vtop={vrange - 0.75*vstep}
+.param vturn={vrange - 0.25*vstep}
+.param vlast={-vrange + 0.75*vstep}
 
 * SUPPLIES
+* The sense amplifier has its own supply so that its read energy is measured alone.
 vdd vdd 0 {vdd}
+vdd_sense vdd_sense 0 {vdd}
 vss vss 0 0
 
 * CLOCK
-vclock sae_source 0 pulse(0 {vdd} {tfirst} 50p 50p {tsae} {tcycle})
+vclock sae_source 0 pulse(0 {vdd} {tfirst - 0.1n} {tedge} {tedge} {tsae} {tcycle})
 xsae_buffer sae sae_source vdd vss sg13g2_buf_1
 xcw_sae sae vss cparasitic C=2f
 
 * INPUT
-* Each input steps in 0.05 tcycle, half a cycle before its decision, and settles through 1 kOhm
-* of rppd into the bitline load.
-binput_p rbl_source 0 v={vcm + vin(time)/2}
-binput_n rblb_source 0 v={vcm - vin(time)/2}
-xr_p rbl_source rbl vss rppd w=0.5e-6 l=1.8e-6 b=0 m=1
-xr_n rblb_source rblb vss rppd w=0.5e-6 l=1.8e-6 b=0 m=1
+* RBL and RBLB move in opposite directions about vcm, the mean bitline level at a 120 mV split.
+vinput_p rbl_source 0 pwl(0 {vcm + vsplit/2}
++ {tfirst + 0.5*tcycle} {vcm + vsplit/2} {tfirst + 0.5*tcycle + tedge} {vcm - vsplit/2}
++ {tup - 0.5*tcycle} {vcm - vsplit/2} {tup - 0.5*tcycle + tedge} {vcm + vlow/2}
++ {tup} {vcm + vlow/2} {ttop} {vcm + vtop/2} {tdown} {vcm + vturn/2} {tend} {vcm + vlast/2})
+vinput_n rblb_source 0 pwl(0 {vcm - vsplit/2}
++ {tfirst + 0.5*tcycle} {vcm - vsplit/2} {tfirst + 0.5*tcycle + tedge} {vcm + vsplit/2}
++ {tup - 0.5*tcycle} {vcm + vsplit/2} {tup - 0.5*tcycle + tedge} {vcm - vlow/2}
++ {tup} {vcm - vlow/2} {ttop} {vcm - vtop/2} {tdown} {vcm - vturn/2} {tend} {vcm - vlast/2})
+xr_p rbl_source rbl vss rppd w=0.5e-6 l=1.8e-6 b=0
+xr_n rblb_source rblb vss rppd w=0.5e-6 l=1.8e-6 b=0
 xcw_rbl rbl vss cparasitic C=30f
 xcw_rblb rblb vss cparasitic C=30f
-vpre_b pre_b 0 {vdd}
-xprecharge pre_b rbl rblb vdd jacora_precharge
+xprecharge vdd rbl rblb vdd jacora_precharge
 
 * DEVICE UNDER TEST
-xdut sae rbl rblb q vdd vss jacora_sense_amp
-xcw_q q vss cparasitic C=5f
+xdut sae rbl rblb q vdd_sense vss jacora_sense_amp
+xcw_q q vss cparasitic C=2f
 xload q_load q vdd vss sg13g2_inv_1
 
 .ic v(xdut.latch)=0 v(xdut.latch_b)={vdd}
 
-.tran 10p {tstop}
+.tran 10p {tstop} 0 40p
 
 .control
 set num_threads=1
-save v(vdd) v(sae) v(rbl) v(rblb) v(q)
+save v(vdd) v(sae) v(rbl) v(rblb) v(q) i(vdd_sense)
 run
+
+* READ ENERGY
+* Over the sweeps, where Q changes only twice, so it is the cost of a read that keeps Q:
+* tup - tcycle/2 to tend + tcycle/2, 2*nsweep decisions. Control lines see no .param.
+meas tran sense_charge integ i(vdd_sense) from=8n to=408n
+let read_energy_fj = -sense_charge*v(vdd)[0]/100*1e15
+echo "read_energy_fj = $&read_energy_fj"
 
 * DELAY
 let vhalf = v(vdd)[0]/2

@@ -103,11 +103,12 @@ def test_sweep_that_turns_fails():
 
 # WHOLE RUN
 @pytest.mark.parametrize("offset", [6.3e-3, -11.6e-3])
-def test_offset_of_a_comparator_in_both_sweeps(offset):
-    inputs = staircase(1e-3, 80)
+@pytest.mark.parametrize("step, count", [(1e-3, 80), (2e-3, 50)])
+def test_offset_of_a_comparator_in_both_sweeps(offset, step, count):
+    inputs = staircase(step, count, first=-count * step / 2 + step / 4)
     figures = offset_figures(vectors_of(*waveforms(inputs, comparator(offset))))
-    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=0.3)
-    assert abs(figures["hysteresis_mv"]) < 0.5 + 1e-6
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=step * 1e3 / 4 + 0.05)
+    assert abs(figures["hysteresis_mv"]) < step * 1e3 / 2 + 1e-6
 
 
 def test_hysteresis_has_its_sign_and_the_offset_its_centre():

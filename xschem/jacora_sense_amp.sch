@@ -6,31 +6,31 @@ S {}
 E {}
 T {STRONGARM} 0 -260 0 0 0.4 0.4 {}
 T {set_b falls when RBL is above RBLB} 0 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTAIL w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTAIL w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 20 600 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 630 0 1 {name=l4 lab=VSS}
-T {fast common-mode pull at SAE} -80 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MIN1 w=3u l=0.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak: inputs near threshold, more gain} -80 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MIN1 w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l5 lab=mid_set}
 C {lab_pin.sym} -20 450 0 0 {name=l6 lab=RBL}
 C {lab_pin.sym} 20 450 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 480 0 1 {name=l8 lab=tail}
-T {area for the 8 mV offset sigma} -80 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MIN2 w=3u l=0.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {area and gm/Id, 8 mV offset sigma} -80 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MIN2 w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 1 {name=l9 lab=mid_reset}
 C {lab_pin.sym} 280 450 0 0 {name=l10 lab=RBLB}
 C {lab_pin.sym} 320 450 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 320 480 0 1 {name=l12 lab=tail}
 T {mirror of MIN1} 220 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNL1 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNL1 w=3u l=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l13 lab=set_b}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=reset_b}
 C {lab_pin.sym} 20 300 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 330 0 1 {name=l16 lab=mid_set}
-T {long L for matching, past the input gain} -80 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MNL2 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {area: its offset counts in full} -80 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MNL2 w=3u l=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l17 lab=reset_b}
 C {lab_pin.sym} 280 300 0 0 {name=l18 lab=set_b}
 C {lab_pin.sym} 320 300 0 1 {name=l19 lab=VSS}

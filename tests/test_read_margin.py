@@ -1,0 +1,166 @@
+import numpy as np
+import pytest
+
+from jacora import read_margin
+
+VDD = 1.2
+EDGES = (5e-9, 25e-9, 45e-9, 65e-9)
+CASES = "tests/cases"
+
+
+def ramp(time, points):
+    times, values = zip(*points)
+    return np.interp(time, np.array(times) * 1e-9, values)
+
+
+def step(time, when, start, stop, width=0.1):
+    return ramp(time, [(0, start), (when, start), (when + width, stop), (100, stop)])
+
+
+def column(split_one=0.2, split_zero=0.12, done_one=8.0, done_zero=49.0, q_out=(1, 0)):
+    """Write 1, read, write 0, read, with SAE 1 ns after each read edge."""
+    time = np.arange(0, 86e-9, 20e-12)
+    data = {"time": time}
+    data["v(clk)"] = ramp(time, sum(([(edge * 1e9, 0), (edge * 1e9 + 0.1, VDD),
+                                      (edge * 1e9 + 10, VDD), (edge * 1e9 + 10.1, 0)]
+                                     for edge in EDGES), []))
+    data["v(en)"] = np.full_like(time, VDD)
+    data["v(we)"] = ramp(time, [(0, VDD), (15, VDD), (15.1, 0), (35, 0), (35.1, VDD),
+                                (55, VDD), (55.1, 0)])
+    data["v(d0)"] = step(time, 35, VDD, 0)
+    data["v(wwl)"] = ramp(time, [(0, 0), (6, 0), (6.1, VDD), (15.6, VDD), (15.7, 0),
+                                 (46, 0), (46.1, VDD), (55.6, VDD), (55.7, 0)])
+    data["v(sae)"] = ramp(time, [(0, 0), (26, 0), (26.1, VDD), (35.5, VDD), (35.6, 0),
+                                 (66, 0), (66.1, VDD), (75.5, VDD), (75.6, 0)])
+
+    # latch flips 1 ns before completion, plates follow 1 ns later
+    q = ramp(time, [(0, 0), (done_one - 2, 0), (done_one - 1.9, VDD),
+                    (done_zero - 2, VDD), (done_zero - 1.9, 0)])
+    plate = ramp(time, [(0, 0), (done_one - 0.1, 0), (done_one, VDD),
+                        (done_zero - 0.1, VDD), (done_zero, 0)])
+    data["v(xdut.q)"], data["v(xdut.nq)"] = q, VDD - q
+    data["v(xdut.qc)"], data["v(xdut.nqc)"] = plate, VDD - plate
+
+    # the falling bitline has lost exactly the split when SAE crosses VDD/2 (26.05 ns)
+    data["v(rblb)"] = ramp(time, [(0, VDD), (25.55, VDD), (26.05, VDD - split_one),
+                                  (26.55, VDD - 2 * split_one), (35, VDD - 2 * split_one),
+                                  (35.5, VDD)])
+    data["v(rbl)"] = ramp(time, [(0, VDD), (65.55, VDD), (66.05, VDD - split_zero),
+                                 (66.55, VDD - 2 * split_zero), (75, VDD - 2 * split_zero),
+                                 (75.5, VDD)])
+    data["v(q)"] = ramp(time, [(0, 0), (27, 0), (27.1, q_out[0] * VDD),
+                               (67, q_out[0] * VDD), (67.1, q_out[1] * VDD)])
+    data["v(vdd)"] = np.full_like(time, VDD)
+    return data
+
+
+def figures(data, capsys):
+    result = read_margin.report(*read_margin.analyse(data))
+    capsys.readouterr()
+    return result
+
+
+def write_case(path, data, names=None):
+    # keep only the corners of the piecewise-linear waveforms, which loses nothing
+    names = names or read_margin.COLUMNS
+    table = np.column_stack([data[name] for name in names])
+    bends = np.any(np.abs(np.diff(table, 2, axis=0)) > 1e-9, axis=1)
+    keep = np.zeros(len(table), dtype=bool)
+    keep[[0, -1]] = True
+    keep[1:-1] |= bends
+    table = table[keep]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.10e")
+
+
+def split_at_sae(data, edge):
+    sae = read_margin.crossings(data["time"], data["v(sae)"], VDD / 2, rising=True)
+    when = sae[(sae > edge)][0]
+    return abs(read_margin.value_at(data, "v(rbl)", when)
+               - read_margin.value_at(data, "v(rblb)", when))
+
+
+def test_known_column(capsys):
+    data = column()
+    assert split_at_sae(data, 25e-9) == pytest.approx(0.2, abs=2e-3)
+    result = figures(data, capsys)
+    assert result["split_mv"] == pytest.approx(120, abs=2)
+    assert result["write_slack_ns"] == pytest.approx(55.65 - 49.0, abs=0.05)
+    assert result["write_complete_ns"] == pytest.approx(49.0 - 45.05, abs=0.05)
+    assert result["read_errors"] == 0
+
+
+def test_case_file_through_main(capsys):
+    assert read_margin.main(["read_margin", f"{CASES}/read_margin_nominal.dat"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(printed["split_mv"]) == pytest.approx(120, abs=2)
+    assert float(printed["write_slack_ns"]) == pytest.approx(6.65, abs=0.05)
+    assert int(printed["read_errors"]) == 0
+
+
+@pytest.mark.parametrize("one, zero", [(0.3, 0.15), (0.15, 0.3)])
+def test_smaller_split_wins_either_order(one, zero, capsys):
+    assert figures(column(split_one=one, split_zero=zero), capsys)["split_mv"] == \
+        pytest.approx(150, abs=3)
+
+
+@pytest.mark.parametrize("one, zero, slack", [(8.0, 50.0, 5.65), (10.0, 48.0, 5.65)])
+def test_later_write_sets_slack_either_order(one, zero, slack, capsys):
+    result = figures(column(done_one=one, done_zero=zero), capsys)
+    assert result["write_slack_ns"] == pytest.approx(slack, abs=0.05)
+    assert result["write_complete_ns"] == pytest.approx(4.95, abs=0.05)
+
+
+@pytest.mark.parametrize("outputs, errors", [((0, 0), 1), ((1, 1), 1), ((0, 1), 2)])
+def test_wrong_output_counted(outputs, errors, capsys):
+    assert figures(column(q_out=outputs), capsys)["read_errors"] == errors
+
+
+def test_write_that_never_completes(capsys):
+    data = column()
+    # the plates never follow the second write
+    data["v(xdut.qc)"] = np.where(data["time"] > 46e-9, VDD, data["v(xdut.qc)"])
+    data["v(xdut.nqc)"] = VDD - data["v(xdut.qc)"]
+    result = read_margin.report(*read_margin.analyse(data))
+    out = capsys.readouterr().out
+    assert "not complete by the next edge" in out
+    assert result["write_slack_ns"] < -9
+    assert result["write_complete_ns"] == pytest.approx(20, abs=0.05)
+
+
+def test_write_completing_after_wwl_falls(capsys):
+    result = figures(column(done_zero=56.5), capsys)
+    assert result["write_slack_ns"] == pytest.approx(55.65 - 56.5, abs=0.05)
+
+
+def test_missing_column_fails(capsys):
+    assert read_margin.main(["read_margin", f"{CASES}/read_margin_no_sae.dat"]) == 1
+    assert "v(sae)" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(capsys):
+    assert read_margin.main(["read_margin", f"{CASES}/read_margin_garbled.dat"]) == 1
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert read_margin.main(["read_margin", str(tmp_path / "absent.dat")]) == 1
+
+
+def test_no_input_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert read_margin.main(["read_margin"]) == 2
+
+
+def test_sae_that_never_rises_fails(capsys):
+    data = column()
+    data["v(sae)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError, match="SAE never rises"):
+        read_margin.analyse(data)
+
+
+def test_truncated_run_fails(capsys):
+    data = {name: values[:values.size * 3 // 4] for name, values in column().items()}
+    with pytest.raises(ValueError):
+        read_margin.analyse(data)
