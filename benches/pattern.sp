@@ -11,8 +11,8 @@ jacora checkerboard pattern at 50 MHz
 * ARRAY
 * The macro takes a jacora_array. Here it is the pattern array, with real
 * cells on word 15 and column 15 and load cells elsewhere.
-.subckt jacora_array WWL0 RWL0 CD0 CDB0 WWL1 RWL1 CD1 CDB1 WWL2 RWL2 CD2 CDB2 WWL3 RWL3 CD3 CDB3 WWL4 RWL4 CD4 CDB4 WWL5 RWL5 CD5 CDB5 WWL6 RWL6 CD6 CDB6 WWL7 RWL7 CD7 CDB7 WWL8 RWL8 CD8 CDB8 WWL9 RWL9 CD9 CDB9 WWL10 RWL10 CD10 CDB10 WWL11 RWL11 CD11 CDB11 WWL12 RWL12 CD12 CDB12 WWL13 RWL13 CD13 CDB13 WWL14 RWL14 CD14 CDB14 WWL15 RWL15 CD15 CDB15 WBL0 WBLB0 RBL0 RBLB0 WBL1 WBLB1 RBL1 RBLB1 WBL2 WBLB2 RBL2 RBLB2 WBL3 WBLB3 RBL3 RBLB3 WBL4 WBLB4 RBL4 RBLB4 WBL5 WBLB5 RBL5 RBLB5 WBL6 WBLB6 RBL6 RBLB6 WBL7 WBLB7 RBL7 RBLB7 WBL8 WBLB8 RBL8 RBLB8 WBL9 WBLB9 RBL9 RBLB9 WBL10 WBLB10 RBL10 RBLB10 WBL11 WBLB11 RBL11 RBLB11 WBL12 WBLB12 RBL12 RBLB12 WBL13 WBLB13 RBL13 RBLB13 WBL14 WBLB14 RBL14 RBLB14 WBL15 WBLB15 RBL15 RBLB15 VDD VSS
-xpattern WWL0 RWL0 CD0 CDB0 WWL1 RWL1 CD1 CDB1 WWL2 RWL2 CD2 CDB2 WWL3 RWL3 CD3 CDB3 WWL4 RWL4 CD4 CDB4 WWL5 RWL5 CD5 CDB5 WWL6 RWL6 CD6 CDB6 WWL7 RWL7 CD7 CDB7 WWL8 RWL8 CD8 CDB8 WWL9 RWL9 CD9 CDB9 WWL10 RWL10 CD10 CDB10 WWL11 RWL11 CD11 CDB11 WWL12 RWL12 CD12 CDB12 WWL13 RWL13 CD13 CDB13 WWL14 RWL14 CD14 CDB14 WWL15 RWL15 CD15 CDB15 WBL0 WBLB0 RBL0 RBLB0 WBL1 WBLB1 RBL1 RBLB1 WBL2 WBLB2 RBL2 RBLB2 WBL3 WBLB3 RBL3 RBLB3 WBL4 WBLB4 RBL4 RBLB4 WBL5 WBLB5 RBL5 RBLB5 WBL6 WBLB6 RBL6 RBLB6 WBL7 WBLB7 RBL7 RBLB7 WBL8 WBLB8 RBL8 RBLB8 WBL9 WBLB9 RBL9 RBLB9 WBL10 WBLB10 RBL10 RBLB10 WBL11 WBLB11 RBL11 RBLB11 WBL12 WBLB12 RBL12 RBLB12 WBL13 WBLB13 RBL13 RBLB13 WBL14 WBLB14 RBL14 RBLB14 WBL15 WBLB15 RBL15 RBLB15 VDD VSS jacora_array_pattern
+.subckt jacora_array VDD VSS WWL0 RWL0 CD0 CDB0 WWL1 RWL1 CD1 CDB1 WWL2 RWL2 CD2 CDB2 WWL3 RWL3 CD3 CDB3 WWL4 RWL4 CD4 CDB4 WWL5 RWL5 CD5 CDB5 WWL6 RWL6 CD6 CDB6 WWL7 RWL7 CD7 CDB7 WWL8 RWL8 CD8 CDB8 WWL9 RWL9 CD9 CDB9 WWL10 RWL10 CD10 CDB10 WWL11 RWL11 CD11 CDB11 WWL12 RWL12 CD12 CDB12 WWL13 RWL13 CD13 CDB13 WWL14 RWL14 CD14 CDB14 WWL15 RWL15 CD15 CDB15 WBL0 WBLB0 RBL0 RBLB0 WBL1 WBLB1 RBL1 RBLB1 WBL2 WBLB2 RBL2 RBLB2 WBL3 WBLB3 RBL3 RBLB3 WBL4 WBLB4 RBL4 RBLB4 WBL5 WBLB5 RBL5 RBLB5 WBL6 WBLB6 RBL6 RBLB6 WBL7 WBLB7 RBL7 RBLB7 WBL8 WBLB8 RBL8 RBLB8 WBL9 WBLB9 RBL9 RBLB9 WBL10 WBLB10 RBL10 RBLB10 WBL11 WBLB11 RBL11 RBLB11 WBL12 WBLB12 RBL12 RBLB12 WBL13 WBLB13 RBL13 RBLB13 WBL14 WBLB14 RBL14 RBLB14 WBL15 WBLB15 RBL15 RBLB15
+xpattern VDD VSS WWL0 RWL0 CD0 CDB0 WWL1 RWL1 CD1 CDB1 WWL2 RWL2 CD2 CDB2 WWL3 RWL3 CD3 CDB3 WWL4 RWL4 CD4 CDB4 WWL5 RWL5 CD5 CDB5 WWL6 RWL6 CD6 CDB6 WWL7 RWL7 CD7 CDB7 WWL8 RWL8 CD8 CDB8 WWL9 RWL9 CD9 CDB9 WWL10 RWL10 CD10 CDB10 WWL11 RWL11 CD11 CDB11 WWL12 RWL12 CD12 CDB12 WWL13 RWL13 CD13 CDB13 WWL14 RWL14 CD14 CDB14 WWL15 RWL15 CD15 CDB15 WBL0 WBLB0 RBL0 RBLB0 WBL1 WBLB1 RBL1 RBLB1 WBL2 WBLB2 RBL2 RBLB2 WBL3 WBLB3 RBL3 RBLB3 WBL4 WBLB4 RBL4 RBLB4 WBL5 WBLB5 RBL5 RBLB5 WBL6 WBLB6 RBL6 RBLB6 WBL7 WBLB7 RBL7 RBLB7 WBL8 WBLB8 RBL8 RBLB8 WBL9 WBLB9 RBL9 RBLB9 WBL10 WBLB10 RBL10 RBLB10 WBL11 WBLB11 RBL11 RBLB11 WBL12 WBLB12 RBL12 RBLB12 WBL13 WBLB13 RBL13 RBLB13 WBL14 WBLB14 RBL14 RBLB14 WBL15 WBLB15 RBL15 RBLB15 jacora_array_pattern
 .ends jacora_array
 
 * SUPPLY

@@ -5,6 +5,22 @@ Each failure we met while building the macro, with its cause and fix.
 Figures are from schematic runs of ``signoff sim signoff/jacora.toml BENCH
 --corner X`` unless a line says otherwise.
 
+Array on a floating rail
+------------------------
+
+- Seen: the first pattern run at tt read every bit right but failed 1658
+  cell checks. The high node of every checked cell sank by about 10 mV at
+  each write, to 0.76 V by the end, and never recovered. The first power and
+  leakage runs (37.7 nA at tt) were made with the same fault.
+- Cause: in ngspice 45 a node named like a parameter (VDD, with
+  ``.param vdd``) becomes a node of its own, ``{vdd}``, when it stands
+  about 100 nodes into an instance line. The array's supply came last of its
+  130 ports, so every cell hung on a floating rail charged only by ``.ic``.
+  A small deck showed the rename at 100 ports and none at 90.
+- Fix: VDD and VSS come first in the ports of the array, the pattern array
+  and the decoder. ``tests/test_netlists.py`` fails when a VDD stands past
+  the 60th node of any line in ``spice/`` or ``benches/``.
+
 Sense amplifier offset
 ----------------------
 

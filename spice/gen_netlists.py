@@ -13,10 +13,13 @@ ROW_LINES = ("WWL", "RWL", "CD", "CDB")
 COLUMN_LINES = ("WBL", "WBLB", "RBL", "RBLB")
 
 
+# The supplies come first. ngspice 45 turns a node named like a parameter
+# (VDD, with .param vdd) into "{vdd}" when it stands about 100 nodes into
+# an instance line, which left the whole array on a floating rail.
 def ports():
     names = [f"{line}{row}" for row in range(ROWS) for line in ROW_LINES]
     names += [f"{line}{column}" for column in range(COLUMNS) for line in COLUMN_LINES]
-    return names + ["VDD", "VSS"]
+    return ["VDD", "VSS"] + names
 
 
 def is_real(row, column, pattern):
@@ -68,7 +71,7 @@ def macro():
 
     # DECODER
     row_nodes = " ".join(f"{line}{row}" for row in range(ROWS) for line in ROW_LINES)
-    lines.append(f"xdecoder AL0 AL1 AL2 AL3 WREN RDEN CDEN {row_nodes} VDD VSS jacora_decoder")
+    lines.append(f"xdecoder VDD VSS AL0 AL1 AL2 AL3 WREN RDEN CDEN {row_nodes} jacora_decoder")
 
     # COLUMNS
     for bit in bits:

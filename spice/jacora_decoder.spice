@@ -13,9 +13,8 @@ xsb2 SELB2 A2 a3_b VDD VSS sg13g2_nor2_1
 xsb3 SELB3 a2_b a3_b VDD VSS sg13g2_nor2_1
 .ends
 
-.subckt jacora_decoder A0 A1 A2 A3 WREN RDEN CDEN
+.subckt jacora_decoder VDD VSS A0 A1 A2 A3 WREN RDEN CDEN
 + WWL0 RWL0 CD0 CDB0 WWL1 RWL1 CD1 CDB1 WWL2 RWL2 CD2 CDB2 WWL3 RWL3 CD3 CDB3 WWL4 RWL4 CD4 CDB4 WWL5 RWL5 CD5 CDB5 WWL6 RWL6 CD6 CDB6 WWL7 RWL7 CD7 CDB7 WWL8 RWL8 CD8 CDB8 WWL9 RWL9 CD9 CDB9 WWL10 RWL10 CD10 CDB10 WWL11 RWL11 CD11 CDB11 WWL12 RWL12 CD12 CDB12 WWL13 RWL13 CD13 CDB13 WWL14 RWL14 CD14 CDB14 WWL15 RWL15 CD15 CDB15
-+ VDD VSS
 
 * PREDECODE
 xpre A0 A1 A2 A3 sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 VDD VSS jacora_predecode
