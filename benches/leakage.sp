@@ -78,6 +78,10 @@ xq15_load q15_next q15 vbench 0 sg13g2_inv_2
 .save v(xmacro.xarray.xcell_14_0.q) v(xmacro.xarray.xcell_14_0.nq) v(xmacro.xarray.xcell_14_1.q) v(xmacro.xarray.xcell_14_1.nq) v(xmacro.xarray.xcell_14_2.q) v(xmacro.xarray.xcell_14_2.nq) v(xmacro.xarray.xcell_14_3.q) v(xmacro.xarray.xcell_14_3.nq) v(xmacro.xarray.xcell_14_4.q) v(xmacro.xarray.xcell_14_4.nq) v(xmacro.xarray.xcell_14_5.q) v(xmacro.xarray.xcell_14_5.nq) v(xmacro.xarray.xcell_14_6.q) v(xmacro.xarray.xcell_14_6.nq) v(xmacro.xarray.xcell_14_7.q) v(xmacro.xarray.xcell_14_7.nq) v(xmacro.xarray.xcell_14_8.q) v(xmacro.xarray.xcell_14_8.nq) v(xmacro.xarray.xcell_14_9.q) v(xmacro.xarray.xcell_14_9.nq) v(xmacro.xarray.xcell_14_10.q) v(xmacro.xarray.xcell_14_10.nq) v(xmacro.xarray.xcell_14_11.q) v(xmacro.xarray.xcell_14_11.nq) v(xmacro.xarray.xcell_14_12.q) v(xmacro.xarray.xcell_14_12.nq) v(xmacro.xarray.xcell_14_13.q) v(xmacro.xarray.xcell_14_13.nq) v(xmacro.xarray.xcell_14_14.q) v(xmacro.xarray.xcell_14_14.nq) v(xmacro.xarray.xcell_14_15.q) v(xmacro.xarray.xcell_14_15.nq)
 .save v(xmacro.xarray.xcell_15_0.q) v(xmacro.xarray.xcell_15_0.nq) v(xmacro.xarray.xcell_15_1.q) v(xmacro.xarray.xcell_15_1.nq) v(xmacro.xarray.xcell_15_2.q) v(xmacro.xarray.xcell_15_2.nq) v(xmacro.xarray.xcell_15_3.q) v(xmacro.xarray.xcell_15_3.nq) v(xmacro.xarray.xcell_15_4.q) v(xmacro.xarray.xcell_15_4.nq) v(xmacro.xarray.xcell_15_5.q) v(xmacro.xarray.xcell_15_5.nq) v(xmacro.xarray.xcell_15_6.q) v(xmacro.xarray.xcell_15_6.nq) v(xmacro.xarray.xcell_15_7.q) v(xmacro.xarray.xcell_15_7.nq) v(xmacro.xarray.xcell_15_8.q) v(xmacro.xarray.xcell_15_8.nq) v(xmacro.xarray.xcell_15_9.q) v(xmacro.xarray.xcell_15_9.nq) v(xmacro.xarray.xcell_15_10.q) v(xmacro.xarray.xcell_15_10.nq) v(xmacro.xarray.xcell_15_11.q) v(xmacro.xarray.xcell_15_11.nq) v(xmacro.xarray.xcell_15_12.q) v(xmacro.xarray.xcell_15_12.nq) v(xmacro.xarray.xcell_15_13.q) v(xmacro.xarray.xcell_15_13.nq) v(xmacro.xarray.xcell_15_14.q) v(xmacro.xarray.xcell_15_14.nq) v(xmacro.xarray.xcell_15_15.q) v(xmacro.xarray.xcell_15_15.nq)
 
+
+* The whole macro runs at ngspice's default reltol. At 1e-4 the pattern took
+* 1.8 times the steps, and read access moved by 1 %.
+.options reltol=1e-3
 .tran 1n 200n
 
 .control

@@ -100,6 +100,10 @@ xq15_load q15_next q15 vdd 0 sg13g2_inv_2
 
 * The maximum step is set, so that the step count does not depend on the
 * print step, and it is recorded as steps_per_cycle.
+
+* The whole macro runs at ngspice's default reltol. At 1e-4 the pattern took
+* 1.8 times the steps, and read access moved by 1 %.
+.options reltol=1e-3
 .tran 0.1n {stop_time} 0 0.2n
 
 .control
