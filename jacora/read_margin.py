@@ -3,6 +3,8 @@ import sys
 
 import numpy as np
 
+from jacora.waveform import crossings
+
 COLUMNS = ["time", "v(clk)", "v(en)", "v(we)", "v(d0)", "v(sae)", "v(wwl)",
            "v(xdut.q)", "v(xdut.nq)", "v(xdut.qc)", "v(xdut.nqc)",
            "v(rbl)", "v(rblb)", "v(q)", "v(vdd)"]
@@ -30,17 +32,6 @@ def load(path):
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time does not increase")
     return {name: table[:, header.index(name)] for name in COLUMNS}
-
-
-def crossings(time, signal, level, rising):
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    start, stop = signal[index], signal[index + 1]
-    share = (level - start) / (stop - start)
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def value_at(data, name, when):

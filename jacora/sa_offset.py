@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from jacora import rawfile
+from jacora.waveform import crossings
 
 INPUT_LEAD = 50e-12              # input is read this long before SAE rises
 RESOLVED = 0.3                   # of the SAE swing, Q's least distance from mid-rail
@@ -14,16 +15,6 @@ STEP_TOLERANCE = 0.2
 
 class OffsetError(ValueError):
     pass
-
-
-def crossings(times, signal, level, rising):
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
 
 
 def decisions(times, sae, rbl, rblb, q):
