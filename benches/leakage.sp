@@ -81,9 +81,10 @@ xq15_load q15_next q15 vbench 0 sg13g2_inv_2
 
 * The whole macro runs at ngspice's default reltol. At 1e-4 the pattern took
 * 1.8 times the steps, and read access moved by 1 %.
+* No uic here: started that way, the window still read 73 nA against 45 nA
+* from the operating point at tt.
 .options reltol=1e-3
 .tran 1n 200n
-
 .control
 run
 write supply.raw

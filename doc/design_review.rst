@@ -83,7 +83,11 @@ stays open on ``signoff/pending``.
        symmetric point draw milliamperes.
      - moderate
      - Every cell starts from ``.ic`` with q, nq, qc and nqc consistent, and
-       the window opens after settling.
+       the window opens after settling. The pattern and power transients start
+       with ``uic``, because the operating point of the whole macro took 10
+       minutes at ss, so the capacitors start uncharged and the cells settle
+       from their ``.ic`` in the first 10 ns. The leakage deck keeps its
+       operating point.
      - ``power`` and ``leakage``, which also print ``unresolved_cells``.
    * - 10
      - A write, or EN low with the clock running. The sense amplifier fires

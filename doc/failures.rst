@@ -21,6 +21,31 @@ Array on a floating rail
   and the decoder. ``tests/test_netlists.py`` fails when a VDD stands past
   the 60th node of any line in ``spice/`` or ``benches/``.
 
+Whole-macro runs too slow
+-------------------------
+
+- Seen: the pattern at ss did not finish within its 40 minutes, while tt,
+  sf, ff and fs took 18 to 20 minutes. The power bench needed 25 minutes
+  at tt, and 8.5 of them for its first 30 ns.
+- Cause: the operating point of the whole macro went to dynamic gmin
+  stepping, about 10 minutes at tt for the full array and more at ss. At
+  reltol 1e-4 the pattern also took 1.8 times the steps of ngspice's
+  default 1e-3.
+- Fix: the pattern and power decks start their transient with ``uic`` from
+  the ``.ic`` states, and the whole-macro decks run at reltol 1e-3. A 60 ns
+  pattern at ss then took 39 s. Under ``uic`` the capacitors start
+  uncharged; the cells settled from their ``.ic`` within 10 ns at ss. The
+  leakage deck keeps its operating point, because from ``uic`` its window
+  still read 73 nA against 45 nA at tt.
+
+Power window past the end of the run
+------------------------------------
+
+- Seen: ``supply: window 60.0 to 260.0 ns is outside the run``.
+- Cause: the run stopped exactly on the last clock edge, where the window
+  ends, and the last time point fell a rounding step short of it.
+- Fix: every stimulus runs 1 ns past its last edge.
+
 Sense amplifier offset
 ----------------------
 
@@ -49,8 +74,8 @@ Replica chain too slow
 - Cause: the read stack discharges the bitline in about 0.25 ns, much faster
   than the chain was timed for.
 - Fix: 0.18 um stages. The split at SAE is now 167 mV at ss and 220 mV at sf
-  (with the new sense amplifier's input load), and the early tap gives 25 mV
-  at sf and 38 mV at tt.
+  (with the new sense amplifier's input load), and the early tap gives 22 mV
+  at sf and 34 mV at tt.
 
 Read energy measure
 -------------------

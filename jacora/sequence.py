@@ -6,6 +6,7 @@ WORDS = 16
 BITS = 16
 PERIOD = 20e-9
 FIRST_RISE = 20e-9
+RUN_TAIL = 1e-9
 SETUP = 1e-9
 HOLD = 0.5e-9
 SOURCE_EDGE = 0.1e-9
@@ -157,7 +158,9 @@ def stimulus(accesses, window, cells, array, clock=True):
         lines.append("vclk_source clk_source 0 0")
     for pin, points in pin_waveforms(accesses, window).items():
         lines.append(f"v{pin.lower()}_source {pin.lower()}_source 0 pwl({pwl(points)})")
-    lines.append(f".param cycles={cycles} stop_time={rise_time(cycles) * 1e9:.4f}n")
+    # A window that ends on the last edge must lie inside the run.
+    stop_time = rise_time(cycles) + RUN_TAIL
+    lines.append(f".param cycles={cycles} stop_time={stop_time * 1e9:.4f}n")
     lines += start_state(accesses, cells, array)
     lines += sense_latch_state()
     return "\n".join(lines) + "\n"

@@ -10,13 +10,13 @@ C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=START}
 C {lab_pin.sym} 20 -150 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -120 0 1 {name=l4 lab=n1}
-T {0.18u: 186 mV split at SAE, ss} -80 -110 0 0 0.2 0.2 {}
+T {0.18u: 167 mV split at SAE, ss} -80 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=0.3u l=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=START}
 C {lab_pin.sym} 20 0 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l8 lab=VSS}
-T {two stages fewer give 25 mV, sf} -80 40 0 0 0.2 0.2 {}
+T {two stages fewer give 22 mV, sf} -80 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=MP2 w=0.3u l=0.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 280 -150 0 0 {name=l10 lab=n1}
