@@ -50,7 +50,7 @@ Every figure below is from a schematic run of `signoff sim signoff/jacora.toml B
 | Write complete before WWL falls (our row) | at least 0 ns of slack | 4.54 ns (tt 6.32) | ss | read_margin, all corners, schematic |
 | Sense amplifier offset sigma, 30 samples (our row) | at most 8 mV | 6.19 mV | tt | sa_offset, mismatch, schematic |
 
-Both planted faults were run alone at single corners: the gate of TN1 on CD drops the critical charge ratio to 1.04 at tt, and the SAE tap two stages early leaves a 34 mV split at tt and 22 mV at sf. CI runs them at every corner.
+Both planted faults are caught in CI, each run at every corner. With the gate of TN1 on CD the critical charge ratio falls to 0.97 at fs and below 1.3 at four corners; with the SAE tap two stages early the split at SAE is 8.4 mV at ss and below 72 mV at all five.
 
 The stretch leakage row is missed by more than a factor of two. Leakage grows about 100 times from tt to ff at 105 C here, against the 25 to 45 times that the plan assumed.
 
@@ -68,6 +68,8 @@ On a fresh machine, two commands do all the set-up:
 make signoff     # builds everything and runs signoff run on each configuration in signoff/
 make test        # builds everything and runs the tests of the project's own measurements
 ```
+
+The whole of CI took 16.6 minutes on 8 cores (108 CPU minutes) on this machine.
 
 `.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib and pytest from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. Every package that the project imports was served by PyPI.
 
