@@ -24,23 +24,10 @@ class LoadCellError(ValueError):
 
 
 # NETLIST PARSING
-def logical_lines(text):
-    lines = []
-    for line in text.split("\n"):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def cell_body(text, name=CELL):
     """The header words and device lines of one .subckt."""
     body, header = None, None
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
             header, body = words, []

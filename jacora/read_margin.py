@@ -3,6 +3,7 @@ import sys
 
 import numpy as np
 
+from jacora import spice
 from jacora.waveform import crossings
 
 COLUMNS = ["time", "v(clk)", "v(en)", "v(we)", "v(d0)", "v(sae)", "v(wwl)",
@@ -14,24 +15,12 @@ COMPLETE_FRACTION = 0.9
 
 
 def load(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        missing = [name for name in COLUMNS if name not in header]
-        if missing:
-            raise ValueError(f"{path}: no column {', '.join(missing)}")
-        try:
-            table = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise ValueError(f"{path}: unreadable data ({error})") from None
-    if table.shape[0] < 10 or table.shape[1] != len(header):
-        raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, "
-                         f"header has {len(header)}")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: data not finite")
-    time = table[:, header.index("time")]
-    if np.any(np.diff(time) <= 0):
+    columns = spice.read_table(path, COLUMNS)
+    if columns[0].size < 10:
+        raise ValueError(f"{path}: {columns[0].size} rows")
+    if np.any(np.diff(columns[0]) <= 0):
         raise ValueError(f"{path}: time does not increase")
-    return {name: table[:, header.index(name)] for name in COLUMNS}
+    return dict(zip(COLUMNS, columns))
 
 
 def value_at(data, name, when):
@@ -135,7 +124,7 @@ def main(argv):
         return 2
     try:
         report(*analyse(load(path)))
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, spice.SimulationError) as error:
         print(f"read_margin: {error}", file=sys.stderr)
         return 1
     return 0

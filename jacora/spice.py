@@ -69,6 +69,20 @@ def run(deck, folder, name):
     return log
 
 
+def logical_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for line in text.split("\n"):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
 def read_table(path, names):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale, checked against the names."""
     path = Path(path)
