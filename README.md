@@ -32,7 +32,7 @@ The March C- controller (jacora_bist) that sits in front of jacora_control in te
 
 ## Results
 
-Every figure below is from a schematic run of `signoff sim signoff/jacora.toml BENCH` on this machine (ngspice 45, the kit's PSP models). Nothing is extracted yet, so rows that the specification gives on the extracted cell, word or column are met only on the schematic, and the model does not exist yet.
+Every figure below is from a schematic run on this machine (ngspice 45, the kit's PSP models): `signoff sim signoff/jacora.toml BENCH` while designing, and the same benches in `signoff run signoff/jacora.toml` in CI, which gave the same values. Nothing is extracted yet, so rows that the specification gives on the extracted cell, word or column are met only on the schematic, and the model does not exist yet.
 
 | Row | Limit | Figure | Worst corner | Run |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below is from a schematic run of `signoff sim signoff/jacora.toml B
 | Write complete before WWL falls (our row) | at least 0 ns of slack | 4.54 ns (tt 6.32) | ss | read_margin, all corners, schematic |
 | Sense amplifier offset sigma, 30 samples (our row) | at most 8 mV | 6.19 mV | tt | sa_offset, mismatch, schematic |
 
-Both planted faults are caught in CI, each run at every corner. With the gate of TN1 on CD the critical charge ratio falls to 0.97 at fs and below 1.3 at four corners; with the SAE tap two stages early the split at SAE is 8.4 mV at ss and below 72 mV at all five.
+Both planted faults are caught by `signoff run` in CI, each run at every corner on the schematic. With the gate of TN1 on CD the critical charge ratio falls to 0.97 at fs and below 1.3 at four corners; with the SAE tap two stages early the split at SAE is 8.4 mV at ss and below 72 mV at all five.
 
 The stretch leakage row is missed by more than a factor of two. Leakage grows about 100 times from tt to ff at 105 C here, against the 25 to 45 times that the plan assumed.
 
