@@ -5,6 +5,7 @@ from pathlib import Path
 from jacora import flip, spice
 
 STEPS = 10                  # halvings of each bracket
+FAR_NODE = {"q": "nq", "nq": "q"}
 HARDENED = (4.0, 160.0)     # fC
 OPEN = (2.0, 80.0)          # fC
 PULSE_START = 1e-9
@@ -40,10 +41,10 @@ xrrbl rbl high 0 rppd w=0.5u l=2u
 xrrblb rblb high 0 rppd w=0.5u l=2u
 
 * STRIKE
-istrike 0 xdut.q pwl(
+istrike 0 xdut.{struck} pwl(
 {strike})
 
-.ic v(xdut.q)=0 v(xdut.nq)={{vdd}} v(xdut.qc)=0 v(xdut.nqc)={{vdd}}
+.ic v(xdut.{struck})=0 v(xdut.{far})={{vdd}} v(xdut.{struck}c)=0 v(xdut.{far}c)={{vdd}}
 .save v(xdut.q) v(xdut.nq) v(vdd)
 .tran 5p {stop} 0 0.2n
 .control
@@ -100,27 +101,35 @@ def ratio(hardened, reference):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist):
+    """Strikes on the low node, q of a stored zero or nq of a stored one."""
+
+    def __init__(self, folder, header, netlist, struck="q"):
         self.folder, self.header, self.netlist = Path(folder), Path(header).resolve(), Path(netlist).resolve()
+        self.struck, self.far = struck, FAR_NODE[struck]
         self.runs = 0
 
     def flips(self, charge, gates_open):
         self.runs += 1
-        name = f"{'open' if gates_open else 'hardened'}_{self.runs:02d}"
+        name = f"{'open' if gates_open else 'hardened'}_{self.struck}_{self.runs:02d}"
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist, charge=charge, cdlevel=int(gates_open),
-                           strike=strike(charge), stop=STOP)
+                           strike=strike(charge), stop=STOP, struck=self.struck, far=self.far)
         spice.run(deck, self.folder, name)
         time, q, nq, vdd = spice.read_table(self.folder / f"{name}.dat", ["time", "v(xdut.q)", "v(xdut.nq)", "v(vdd)"])
-        result = flip.flipped_after(time, q, nq, PULSE_END, float(vdd[-1]))
+        struck, far = (q, nq) if self.struck == "q" else (nq, q)
+        result = flip.flipped_after(time, struck, far, PULSE_END, float(vdd[-1]))
         print(f"* {name}: {charge:.4f} fC {'flips' if result else 'holds'}")
         return result
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/qcrit"))
+def main(argv):
+    struck = argv[1] if len(argv) > 1 else "q"
+    if len(argv) > 2 or struck not in FAR_NODE:
+        print("usage: python -m jacora.qcrit [q|nq]", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", f"build/qcrit_{struck}"))
     folder.mkdir(parents=True, exist_ok=True)
     netlist = os.environ.get("SIGNOFF_NETLIST", "build/netlist/jacora_bitcell.spice")
-    bench = Bench(folder, spice.header_path(folder), netlist)
+    bench = Bench(folder, spice.header_path(folder), netlist, struck)
     try:
         hardened = bisect(lambda charge: bench.flips(charge, False), *HARDENED)
         reference = bisect(lambda charge: bench.flips(charge, True), *OPEN)
@@ -136,4 +145,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
