@@ -10,7 +10,8 @@ from jacora.sequence import ALL_CELLS, cell_path, power_accesses, rise_time
 ARRAY = "xmacro.xarray"
 RESOLVED = 0.8                   # of VDD between q and nq
 POWER_SETTLE_CYCLES = 2
-STANDBY_WINDOW = (100e-9, 200e-9)
+STANDBY_WINDOW = (50e-6, 90e-6)   # after the uic start has settled, see benches/leakage.sp
+BLOCKS = ("control", "decoder", "columns", "array")
 
 
 class SupplyError(ValueError):
@@ -41,13 +42,22 @@ def unresolved_cells(vectors, time, vdd):
     return count
 
 
-def supply_figures(vectors, start, stop, vdd):
-    try:
-        times = vectors["time"]
-        current = -vectors["i(vdd)"]
-    except KeyError as missing:
-        raise SupplyError(f"vector {missing} is missing") from None
-    return mean_current(times, current, start, stop), unresolved_cells(vectors, start, vdd)
+def source_currents(vectors, sources, start, stop):
+    """Mean current that each supply source delivers over the window, by source name."""
+    currents = {}
+    for source in sources:
+        try:
+            times = vectors["time"]
+            current = -vectors[f"i({source})"]
+        except KeyError as missing:
+            raise SupplyError(f"vector {missing} is missing") from None
+        currents[source] = mean_current(times, current, start, stop)
+    return currents
+
+
+def supply_figures(vectors, start, stop, vdd, sources=("vdd",)):
+    currents = source_currents(vectors, sources, start, stop)
+    return sum(currents.values()), unresolved_cells(vectors, start, vdd), currents
 
 
 def main(argv):
@@ -56,17 +66,19 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     if argv[1] == "power":
-        window = (rise_time(POWER_SETTLE_CYCLES), rise_time(len(power_accesses())))
+        window, sources = (rise_time(POWER_SETTLE_CYCLES), rise_time(len(power_accesses()))), ("vdd",)
     else:
-        window = STANDBY_WINDOW
+        window, sources = STANDBY_WINDOW, tuple(f"vdd_{block}" for block in BLOCKS)
     try:
-        current, unresolved = supply_figures(rawfile.read(folder / "supply.raw"), *window, vdd)
+        current, unresolved, currents = supply_figures(rawfile.read(folder / "supply.raw"), *window, vdd, sources)
     except (OSError, ValueError) as error:
         sys.exit(f"supply: {error}")
     if argv[1] == "power":
         print(f"supply_current_ua = {current * 1e6:.6g}")
     else:
         print(f"standby_na = {current * 1e9:.6g}")
+        for block in BLOCKS:
+            print(f"standby_{block}_na = {currents[f'vdd_{block}'] * 1e9:.6g}")
     print(f"unresolved_cells = {unresolved}")
 
 

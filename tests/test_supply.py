@@ -29,7 +29,7 @@ def test_supply_current_has_its_sign_and_unresolved_cells_are_counted():
     middle = cell_path(ARRAY, 4, 9)
     vectors[f"v({middle}.q)"] = np.full_like(times, 0.6)
     vectors[f"v({middle}.nq)"] = np.full_like(times, 0.55)
-    current, unresolved = supply_figures(vectors, 100e-9, 200e-9, VDD)
+    current, unresolved, _ = supply_figures(vectors, 100e-9, 200e-9, VDD)
     assert current == pytest.approx(150e-9)
     assert unresolved == 1
 
@@ -47,3 +47,22 @@ def test_missing_supply_or_cell_fails():
     vectors = {"time": times, "i(vdd)": np.zeros_like(times)}
     with pytest.raises(SupplyError, match="not saved"):
         supply_figures(vectors, 100e-9, 200e-9, VDD)
+
+
+def test_block_currents_add_up_and_keep_their_names():
+    times = np.linspace(0, 200e-9, 201)
+    vectors = {"time": times, "i(vdd_control)": np.full_like(times, -30e-9),
+               "i(vdd_array)": np.full_like(times, -5e-9)}
+    vectors.update(resolved_cells(times))
+    current, _, currents = supply_figures(vectors, 100e-9, 200e-9, VDD, ("vdd_control", "vdd_array"))
+    assert current == pytest.approx(35e-9)
+    assert currents["vdd_control"] == pytest.approx(30e-9)
+    assert currents["vdd_array"] == pytest.approx(5e-9)
+
+
+def test_missing_block_source_fails():
+    times = np.linspace(0, 200e-9, 21)
+    vectors = {"time": times, "i(vdd_control)": np.zeros_like(times)}
+    vectors.update(resolved_cells(times))
+    with pytest.raises(SupplyError, match="vdd_array"):
+        supply_figures(vectors, 100e-9, 200e-9, VDD, ("vdd_control", "vdd_array"))
