@@ -9,7 +9,7 @@ BUILT_SPICE := build/spice/jacora_bitcell_load.spice \
                $(foreach sequence,pattern power standby,build/spice/$(sequence)_stimulus.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists test signoff clean
+.PHONY: all venv netlists test signoff plots clean
 
 all: venv netlists $(BUILT_SPICE)
 
@@ -42,6 +42,13 @@ build/spice/jacora_bitcell_load.spice: build/netlist/jacora_bitcell.spice jacora
 
 build/spice/%_stimulus.inc: jacora/sequence.py | venv
 	$(PYTHON) -m jacora.sequence $* $@
+
+# LAYOUT PLOTS
+# The corner window assumes the array's lower left corner at the origin.
+plots: build/gds/jacora_bitcell.gds build/gds/jacora_array.gds | venv
+	$(PYTHON) layout/plot_layout.py build/gds/jacora_bitcell.gds jacora_bitcell doc/bitcell_layout.png
+	$(PYTHON) layout/plot_layout.py build/gds/jacora_array.gds jacora_array doc/array_corner.png \
+	  --window 0 0 18 15
 
 # CHECKS
 test: all
