@@ -9,7 +9,7 @@ BUILT_SPICE := build/spice/jacora_bitcell_load.spice \
                $(foreach sequence,pattern power standby,build/spice/$(sequence)_stimulus.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists test signoff plots clean
+.PHONY: all venv netlists test signoff plots crossings clean
 
 all: venv netlists $(BUILT_SPICE)
 
@@ -49,6 +49,26 @@ plots: build/gds/jacora_bitcell.gds build/gds/jacora_array.gds | venv
 	$(PYTHON) layout/plot_layout.py build/gds/jacora_bitcell.gds jacora_bitcell doc/bitcell_layout.png
 	$(PYTHON) layout/plot_layout.py build/gds/jacora_array.gds jacora_array doc/array_corner.png \
 	  --window 0 0 18 15
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the ranges, outside CI.
+# Logs go to build/crossings/; doc/crossings.rst records the figures.
+CROSSINGS := ff_low ss_bcs ff_wcs ss_high
+CROSSING_BENCHES := qcrit qcrit_nq snm read_margin sa_offset
+
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    samples=0; [ $$bench = sa_offset ] && samples=30; \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    signoff sim crossings/jacora_crossings.toml $$bench --corner $$corner --samples $$samples \
+	      > $$log 2>&1 || { echo "$$bench at $$corner did not run, see $$log"; status=1; }; \
+	    grep -E "^($$bench $$corner:|row )" $$log; \
+	  done; \
+	done; \
+	exit $$status
 
 # CHECKS
 test: all
