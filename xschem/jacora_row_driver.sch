@@ -41,12 +41,12 @@ C {lab_pin.sym} 580 0 0 0 {name=l22 lab=SELB}
 C {lab_pin.sym} 620 0 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 30 0 1 {name=l24 lab=VSS}
 T {as MWN1} 520 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MWDP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MWDP w=2u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 880 -150 0 0 {name=l26 lab=wwl_n}
 C {lab_pin.sym} 920 -150 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 920 -120 0 1 {name=l28 lab=WWL}
-T {32 access gates and the row wire} 820 -110 0 0 0.2 0.2 {}
+T {32 access gates and the row wire; long channel for a third of the idle leakage, the write has slack} 820 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MWDN w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l29 lab=WWL}
 C {lab_pin.sym} 880 0 0 0 {name=l30 lab=wwl_n}
@@ -140,24 +140,24 @@ C {lab_pin.sym} 3220 0 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 3220 30 0 1 {name=l88 lab=VSS}
 T {as MCN1} 3120 40 0 0 0.2 0.2 {}
 T {CD AND CDB DRIVERS} 3500 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -150 0 0 {name=MCDP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -150 0 0 {name=MCDP w=2u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -180 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 3480 -150 0 0 {name=l90 lab=cd_n}
 C {lab_pin.sym} 3520 -150 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 3520 -120 0 1 {name=l92 lab=CD}
-T {strong: cuts the capacitor off before WWL rises} 3420 -110 0 0 0.2 0.2 {}
+T {strong: cuts the capacitor off before WWL rises; as long as MWDP, so CD keeps its lead} 3420 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=MCDN w=0.3u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 1 {name=l93 lab=CD}
 C {lab_pin.sym} 3480 0 0 0 {name=l94 lab=cd_n}
 C {lab_pin.sym} 3520 0 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 3520 30 0 1 {name=l96 lab=VSS}
 T {weak: reconnects slowly to limit the charge-sharing surge} 3420 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -150 0 0 {name=MCIP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -150 0 0 {name=MCIP w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -180 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 3780 -150 0 0 {name=l98 lab=cd_n}
 C {lab_pin.sym} 3820 -150 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 3820 -120 0 1 {name=l100 lab=cd_p}
-T {small: drives only MCBP and MCBN} 3720 -110 0 0 0.2 0.2 {}
+T {small: drives only MCBP and MCBN; long channel, idle off} 3720 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 0 0 0 {name=MCIN w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 -30 0 1 {name=l101 lab=cd_p}
 C {lab_pin.sym} 3780 0 0 0 {name=l102 lab=cd_n}
