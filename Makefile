@@ -9,9 +9,9 @@ BUILT_SPICE := build/spice/jacora_bitcell_load.spice \
                $(foreach sequence,pattern power standby,build/spice/$(sequence)_stimulus.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists test signoff clean
+.PHONY: all venv netlists gds test signoff clean
 
-all: venv netlists $(BUILT_SPICE)
+all: venv netlists $(BUILT_SPICE) gds
 
 # PYTHON ENVIRONMENT
 venv: build/venv/.ready
@@ -34,6 +34,17 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$@.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ && grep -qi '^\.ends' $@ \
 	  || { echo "xschem wrote no .subckt $* from $<"; cat $@.log; rm -f $@; exit 1; }
+
+# LAYOUT
+# The kit's PCells load only under the klayout binary with the kit's path.
+GDS := build/gds/jacora_bitcell.gds build/gds/jacora_array.gds
+
+gds: $(GDS)
+
+$(GDS) &: layout/jacora_layout.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/gds -r $<
+	@test -s build/gds/jacora_bitcell.gds && test -s build/gds/jacora_array.gds
 
 # BUILT SPICE
 build/spice/jacora_bitcell_load.spice: build/netlist/jacora_bitcell.spice jacora/loadcell.py | venv

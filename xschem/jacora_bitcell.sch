@@ -67,10 +67,10 @@ C {lab_pin.sym} 280 400 0 0 {name=l38 lab=CD}
 C {lab_pin.sym} 320 400 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 320 430 0 1 {name=l40 lab=nqc}
 T {mirror of TP1} 220 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 330 0 0 {name=CM model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 330 0 0 {name=CM model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 300 0 1 {name=l41 lab=qc}
 C {lab_pin.sym} 600 360 0 1 {name=l42 lab=nqc}
-T {about 19 fF, the largest MIM that the cell pitch holds} 520 380 0 0 0.2 0.2 {}
+T {about 14 fF, the largest square that the 4.5 um row pitch holds} 520 380 0 0 0.2 0.2 {}
 T {READ STACKS} 900 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=RA1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 1 {name=l43 lab=RBLB}
@@ -96,20 +96,6 @@ C {lab_pin.sym} 1180 0 0 0 {name=l56 lab=nq}
 C {lab_pin.sym} 1220 0 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1220 30 0 1 {name=l58 lab=VSS}
 T {mirror of RD1} 1120 40 0 0 0.2 0.2 {}
-T {WIRE LOADS} 900 140 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 900 250 0 0 {name=CWQ model=cparasitic C=0.4f spiceprefix=X}
-C {lab_pin.sym} 900 220 0 1 {name=l59 lab=q}
-C {lab_pin.sym} 900 280 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 250 0 0 {name=CWNQ model=cparasitic C=0.4f spiceprefix=X}
-C {lab_pin.sym} 1000 220 0 1 {name=l61 lab=nq}
-C {lab_pin.sym} 1000 280 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 250 0 0 {name=CWQC model=cparasitic C=0.6f spiceprefix=X}
-C {lab_pin.sym} 1100 220 0 1 {name=l63 lab=qc}
-C {lab_pin.sym} 1100 280 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 250 0 0 {name=CWNQC model=cparasitic C=0.6f spiceprefix=X}
-C {lab_pin.sym} 1200 220 0 1 {name=l65 lab=nqc}
-C {lab_pin.sym} 1200 280 0 1 {name=l66 lab=VSS}
-T {qc and nqc run up to Metal5} 900 300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=WWL}
 C {iopin.sym} -300 -180 0 1 {name=p2 lab=RWL}
 C {iopin.sym} -300 -160 0 1 {name=p3 lab=CD}

@@ -1,0 +1,269 @@
+import os
+
+import pya as db
+
+WIDTH = 6.4
+HEIGHT = 4.5
+CENTRE = WIDTH / 2
+ROWS = 16
+COLUMNS = 16
+MIM_SIDE = 3.0
+MIM_ORIGIN = (2.65, 0.75)
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN_LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal5": 67}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def box(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer(name)).insert(db.DBox(x0, y0, x1, y1))
+
+
+def label(cell, metal, text, x0, y0, x1, y1):
+    number = PIN_LAYERS[metal]
+    cell.shapes(layout.layer(number, 2)).insert(db.DBox(x0, y0, x1, y1))
+    cell.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector((x0 + x1) / 2, (y0 + y1) / 2))))
+
+
+def contact(cell, x, y):
+    box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def via(cell, name, x, y):
+    box(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# HALF CELL
+# Each shape of the q side is drawn twice, once as is and once mirrored about
+# the centre line, so both halves of the latch, the capacitor gates and the
+# read stacks are the same devices with the same wiring.
+def half(cell, mirrored):
+    def put(name, x0, y0, x1, y1):
+        if mirrored:
+            x0, x1 = WIDTH - x1, WIDTH - x0
+        box(cell, name, x0, y0, x1, y1)
+
+    def put_contact(x, y):
+        put("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def put_via(name, x, y):
+        put(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # latch NMOS: WBL | AX (WWL) | q | PD (nq) | VSS at the centre
+    put("Activ", 1.885, 0.6, 2.70, 1.0)
+    put("Activ", 2.70, 0.6, CENTRE, 0.9)
+    put_contact(2.035, 0.80)
+    put_contact(2.545, 0.80)
+    put("GatPoly", 2.225, 0.23, 2.355, 1.18)
+    put("GatPoly", 2.14, 0.23, 2.44, 0.53)
+    put_contact(2.29, 0.38)
+
+    # latch PMOS: qc | TP (CD) | q | PU (nq) | VDD at the centre
+    put("Activ", 1.885, 3.10, 2.70, 3.40)
+    put("Activ", 2.70, 3.10, 3.05, 3.25)
+    put("Activ", 3.05, 3.10, CENTRE, 3.40)
+    put_contact(2.035, 3.25)
+    put_contact(2.545, 3.25)
+    put("GatPoly", 2.225, 2.92, 2.355, 3.86)
+    put("GatPoly", 2.14, 3.56, 2.44, 3.86)
+    put_contact(2.29, 3.71)
+    put("pSD", 1.705, 2.80, CENTRE, 3.70)
+    put("NWell", 1.575, 2.79, CENTRE, 4.90)
+
+    # latch gate on the far node, with its cross-coupling contact
+    put("GatPoly", 2.835, 0.42, 2.965, 3.43)
+
+    # capacitor NMOS gate: qc | TN (CDB) | q, under the PMOS pair
+    put("Activ", 1.885, 2.05, 2.695, 2.35)
+    put_contact(2.035, 2.20)
+    put_contact(2.545, 2.20)
+    put("GatPoly", 2.225, 1.87, 2.355, 2.63)
+    put("GatPoly", 1.45, 2.50, 2.355, 2.63)
+    put("GatPoly", 1.45, 2.50, 1.75, 2.80)
+    put_contact(1.60, 2.65)
+
+    # read stack: VSS | RD (q) | RA (RWL) | RBLB, along the column
+    put("Activ", 0.60, -0.15, 1.10, 2.13)
+    put_contact(0.85, 0.0)
+    put_contact(0.85, 1.98)
+    put("GatPoly", 0.23, 0.75, 1.28, 0.88)
+    put("GatPoly", 0.23, 0.665, 0.53, 0.965)
+    put_contact(0.38, 0.815)
+    put("GatPoly", 0.23, 1.66, 1.28, 1.79)
+    put("GatPoly", 0.23, 1.575, 0.53, 1.875)
+    put_contact(0.38, 1.725)
+
+    # METAL1
+    put("Metal1", 1.905, 0.72, 2.165, 1.415)         # WBL
+    put("Metal1", 1.90, 0.30, 2.435, 0.51)           # WWL gate
+    put("Metal1", 2.40, 0.71, 2.69, 0.95)            # q at the NMOS drain
+    put("Metal1", 2.465, 0.71, 2.625, 3.38)          # q
+    put("Metal1", 1.905, 2.07, 2.165, 3.33)          # qc
+    put("Metal1", 1.495, 2.52, 1.705, 3.10)          # CDB gate
+    put("Metal1", 2.0, 3.565, 2.395, 3.855)          # CD gate
+    put("Metal1", 0.25, 0.62, 0.485, 1.01)           # RD gate
+    put("Metal1", 0.25, 1.53, 0.485, 1.92)           # RA gate
+    put("Metal1", 0.745, 1.85, 0.955, 2.335)         # RBLB
+
+    # VIA1
+    put_via("Via1", 2.29, 0.405)
+    put_via("Via1", 0.38, 0.815)
+    put_via("Via1", 2.545, 0.815)
+    put_via("Via1", 2.035, 1.27)
+    put_via("Via1", 0.38, 1.725)
+    put_via("Via1", 0.85, 2.19)
+    put_via("Via1", 2.035, 2.545)
+    put_via("Via1", 1.60, 2.955)
+    put_via("Via1", 2.29, 3.71)
+
+    # METAL2: row lines, the read gate wire and the pads of the stacks
+    put("Metal2", 0.0, 0.305, CENTRE, 0.505)         # WWL
+    put("Metal2", 0.235, 0.715, 2.69, 0.915)         # q to RD
+    put("Metal2", 1.64, 1.125, 2.14, 1.415)          # WBL pad
+    put("Metal2", 0.0, 1.625, CENTRE, 1.825)         # RWL
+    put("Metal2", 0.455, 2.045, 0.955, 2.335)        # RBLB pad
+    put("Metal2", 1.155, 2.445, 2.18, 2.645)         # qc
+    put("Metal2", 0.0, 2.855, CENTRE, 3.055)         # CDB
+    put("Metal2", 0.0, 3.61, CENTRE, 3.81)           # CD
+
+    # bitlines on Metal3, and the stack to Metal5
+    put_via("Via2", 1.75, 1.27)
+    put_via("Via2", 0.85, 2.19)
+    put_via("Via2", 1.30, 2.545)
+    put("Metal3", 1.65, 0.0, 1.85, HEIGHT)           # WBL
+    put("Metal3", 0.75, 0.0, 0.95, HEIGHT)           # RBLB
+    put("Metal3", 1.16, 2.20, 1.44, 2.72)
+    put_via("Via3", 1.30, 2.545)
+    put("Metal4", 1.16, 2.20, 1.44, 2.72)
+    put_via("Via4", 1.30, 2.45)
+
+
+def bitcell():
+    cell = layout.create_cell("jacora_bitcell")
+    half(cell, False)
+    half(cell, True)
+
+    # rails and ties, shared with the mirrored neighbours
+    box(cell, "Metal1", 0.0, -0.12, WIDTH, 0.12)
+    box(cell, "Metal1", 0.0, HEIGHT - 0.12, WIDTH, HEIGHT + 0.12)
+    box(cell, "Activ", CENTRE - 0.25, -0.15, CENTRE + 0.25, 0.15)
+    box(cell, "pSD", CENTRE - 0.35, -0.18, CENTRE + 0.35, 0.18)
+    contact(cell, CENTRE, 0.0)
+    box(cell, "Activ", CENTRE - 0.25, HEIGHT - 0.15, CENTRE + 0.25, HEIGHT + 0.15)
+    contact(cell, CENTRE, HEIGHT)
+
+    # sources at the centre line
+    contact(cell, CENTRE, 0.75)
+    box(cell, "Metal1", CENTRE - 0.08, 0.0, CENTRE + 0.08, 0.88)
+    contact(cell, CENTRE, 3.25)
+    box(cell, "Metal1", CENTRE - 0.08, 3.12, CENTRE + 0.08, HEIGHT)
+
+    # CROSS-COUPLING
+    # nq reaches the q-side gate on one track and q the nq-side gate on the
+    # next, because the two wires cannot share a track.
+    box(cell, "GatPoly", 2.80, 1.985, 3.10, 2.285)
+    contact(cell, 2.95, 2.135)
+    box(cell, "Metal1", 2.845, 1.92, 3.055, 2.35)
+    via(cell, "Via1", 2.95, 2.135)
+    via(cell, "Via1", WIDTH - 2.545, 2.135)
+    box(cell, "Metal1", WIDTH - 2.65, 1.99, WIDTH - 2.44, 2.28)
+    box(cell, "Metal2", 2.805, 2.035, WIDTH - 2.40, 2.235)
+    box(cell, "GatPoly", WIDTH - 3.10, 2.395, WIDTH - 2.80, 2.695)
+    contact(cell, WIDTH - 2.95, 2.545)
+    box(cell, "Metal1", WIDTH - 3.055, 2.33, WIDTH - 2.845, 2.76)
+    via(cell, "Via1", WIDTH - 2.95, 2.545)
+    via(cell, "Via1", 2.545, 2.545)
+    box(cell, "Metal1", 2.44, 2.40, 2.65, 2.69)
+    box(cell, "Metal2", 2.40, 2.445, WIDTH - 2.805, 2.645)
+
+    # CAPACITOR
+    # Metal5 is the nqc plate; qc comes up beside it to an island and over
+    # to the top plate on TopMetal1.
+    mim = layout.create_cell("cmim", "SG13_dev", {"w": f"{MIM_SIDE}u", "l": f"{MIM_SIDE}u"})
+    cell.insert(db.DCellInstArray(mim.cell_index(), db.DTrans(db.DVector(*MIM_ORIGIN))))
+    box(cell, "Metal5", 1.16, 1.94, 1.81, 2.60)
+    box(cell, "TopVia1", 1.29, 2.04, 1.71, 2.46)
+    plate_left = MIM_ORIGIN[0] + 0.24
+    box(cell, "TopMetal1", 0.87, 1.43, plate_left + 0.06, 3.07)
+
+    # LABELS
+    label(cell, "Metal1", "VSS", 0.0, -0.12, 0.2, 0.12)
+    label(cell, "Metal1", "VDD", 0.0, HEIGHT - 0.12, 0.2, HEIGHT + 0.12)
+    label(cell, "Metal2", "WWL", 0.0, 0.305, 0.2, 0.505)
+    label(cell, "Metal2", "RWL", 0.0, 1.625, 0.2, 1.825)
+    label(cell, "Metal2", "CDB", 0.0, 2.855, 0.2, 3.055)
+    label(cell, "Metal2", "CD", 0.0, 3.61, 0.2, 3.81)
+    label(cell, "Metal3", "WBL", 1.65, 0.0, 1.85, 0.2)
+    label(cell, "Metal3", "RBLB", 0.75, 0.0, 0.95, 0.2)
+    label(cell, "Metal3", "WBLB", WIDTH - 1.85, 0.0, WIDTH - 1.65, 0.2)
+    label(cell, "Metal3", "RBL", WIDTH - 0.95, 0.0, WIDTH - 0.75, 0.2)
+    label(cell, "Metal1", "q", 2.465, 1.45, 2.625, 1.6)
+    label(cell, "Metal1", "nq", WIDTH - 2.625, 1.45, WIDTH - 2.465, 1.6)
+    label(cell, "Metal2", "qc", 1.55, 2.445, 1.75, 2.645)
+    label(cell, "Metal2", "nqc", WIDTH - 1.75, 2.445, WIDTH - 1.55, 2.645)
+    return cell
+
+
+# ARRAY
+# Odd columns are mirrored about x and odd rows about y, so neighbours share
+# rails, ties and the read stacks' source contacts. VSS rails are joined by a
+# strap on the left and VDD rails by one on the right.
+def array(cell):
+    top = layout.create_cell("jacora_array")
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            flip_x, flip_y = column % 2 == 1, row % 2 == 1
+            x = column * WIDTH + (WIDTH if flip_x else 0.0)
+            y = row * HEIGHT + (HEIGHT if flip_y else 0.0)
+            rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+                        (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(flip_x, flip_y)]
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
+
+    right = COLUMNS * WIDTH
+    rails = [row * HEIGHT for row in range(ROWS + 1)]
+    vss = [y for index, y in enumerate(rails) if index % 2 == 0]
+    vdd = [y for index, y in enumerate(rails) if index % 2 == 1]
+    for y in vss:
+        box(top, "Metal1", -0.8, y - 0.12, 0.0, y + 0.12)
+    box(top, "Metal1", -0.8, -0.12, -0.5, vss[-1] + 0.12)
+    for y in vdd:
+        box(top, "Metal1", right, y - 0.12, right + 0.8, y + 0.12)
+    box(top, "Metal1", right + 0.5, vdd[0] - 0.12, right + 0.8, vdd[-1] + 0.12)
+    label(top, "Metal1", "VSS", -0.8, -0.12, -0.5, 0.12)
+    label(top, "Metal1", "VDD", right + 0.5, vdd[0] - 0.12, right + 0.8, vdd[0] + 0.12)
+
+    tracks = {"WWL": 0.405, "RWL": 1.725, "CDB": 2.955, "CD": 3.71}
+    for row in range(ROWS):
+        for name, offset in tracks.items():
+            y = row * HEIGHT + (HEIGHT - offset if row % 2 else offset)
+            label(top, "Metal2", f"{name}{row}", 0.0, y - 0.1, 0.2, y + 0.1)
+    lines = {"RBLB": 0.85, "WBL": 1.75, "WBLB": WIDTH - 1.75, "RBL": WIDTH - 0.85}
+    for column in range(COLUMNS):
+        for name, offset in lines.items():
+            x = column * WIDTH + (WIDTH - offset if column % 2 else offset)
+            label(top, "Metal3", f"{name}{column}", x - 0.1, 0.0, x + 0.1, 0.2)
+    return top
+
+
+folder = globals().get("output", "build/gds")
+os.makedirs(folder, exist_ok=True)
+bitcell_cell = bitcell()
+options = db.SaveLayoutOptions()
+options.add_cell(bitcell_cell.cell_index())
+layout.write(os.path.join(folder, "jacora_bitcell.gds"), options)
+array_cell = array(bitcell_cell)
+options = db.SaveLayoutOptions()
+options.add_cell(array_cell.cell_index())
+layout.write(os.path.join(folder, "jacora_array.gds"), options)
