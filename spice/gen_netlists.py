@@ -4,10 +4,9 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire loads, about 0.2 fF/um on Metal2 and Metal3 with their
-# neighbours, over a cell pitch of 5 um along a row and 6 um along a column.
+# Estimated load of the latched data lines, about 0.2 fF/um on Metal2 over
+# two cell pitches. The array's own lines come with the extracted cell.
 ROW_SEGMENT_FF = 1.0
-COLUMN_SEGMENT_FF = 1.2
 
 ROW_LINES = ("WWL", "RWL", "CD", "CDB")
 COLUMN_LINES = ("WBL", "WBLB", "RBL", "RBLB")
@@ -39,18 +38,6 @@ def netlist(name, pattern):
             nodes = [f"{line}{row}" for line in ROW_LINES]
             nodes += [f"{line}{column}" for line in COLUMN_LINES]
             lines.append(f"xcell_{row}_{column} " + " ".join(nodes) + f" VDD VSS {cell}")
-
-    # WIRE LOADS
-    for row in range(ROWS):
-        for line in ROW_LINES:
-            for column in range(COLUMNS):
-                lines.append(f"xwire_{line.lower()}{row}_{column} {line}{row} VSS "
-                             f"cparasitic C={ROW_SEGMENT_FF}f")
-    for column in range(COLUMNS):
-        for line in COLUMN_LINES:
-            for row in range(ROWS):
-                lines.append(f"xwire_{line.lower()}{column}_{row} {line}{column} VSS "
-                             f"cparasitic C={COLUMN_SEGMENT_FF}f")
 
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
