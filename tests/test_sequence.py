@@ -2,8 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from jacora.sequence import (HOLD, SETUP, checkerboard, pattern_accesses, pin_waveforms,
-                             rise_time, stimulus, checked_cells)
+from jacora.sequence import (HOLD, SETUP, array_read, checkerboard, pattern_accesses,
+                             pin_waveforms, rise_time, stimulus, checked_cells)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -52,3 +52,22 @@ def test_committed_netlists_match_their_generator(tmp_path):
     for name in ("jacora_array", "jacora_array_pattern", "jacora_macro"):
         generated = (tmp_path / f"{name}.spice").read_text()
         assert generated == (ROOT / "spice" / f"{name}.spice").read_text(), name
+
+
+def test_array_read_starts_every_cell_from_the_checkerboard():
+    text = array_read("xa")
+    states = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert len(states) == 256
+    assert ".ic v(xa.xcell_0_0_q)=0 v(xa.xcell_0_0_nq)={vdd} v(xa.xcell_0_0_qc)=0" in text
+    assert ".ic v(xa.xcell_0_1_q)={vdd} v(xa.xcell_0_1_nq)=0" in text
+    assert ".ic v(xa.xcell_15_15_q)=0 v(xa.xcell_15_15_nq)={vdd}" in text
+
+
+def test_array_read_leaves_the_read_lines_to_the_deck():
+    text = array_read("xa")
+    ties = [line.split()[1] for line in text.splitlines() if line.startswith("xtie_")]
+    assert len(ties) == 128 - 3
+    assert not {"rwl15", "rbl15", "rblb15"} & set(ties)
+    assert "xtie_cdb3 cdb3 vdd 0" in text and "xtie_cd3 cd3 low 0" in text
+    instance = text.splitlines()[1].split()
+    assert instance[:4] == ["xa", "vdd", "0", "wwl0"] and instance[-1] == "jacora_array"
