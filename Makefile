@@ -6,7 +6,7 @@ LEAVES := jacora_bitcell jacora_row_driver jacora_precharge jacora_write_driver 
           jacora_sense_amp jacora_replica_chain
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BUILT_SPICE := build/spice/jacora_bitcell_load.spice \
-               $(foreach sequence,pattern power standby,build/spice/$(sequence)_stimulus.inc)
+               $(foreach sequence,pattern power standby array_read,build/spice/$(sequence)_stimulus.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlists gds test signoff clean
@@ -47,7 +47,13 @@ $(GDS) &: layout/jacora_layout.py
 	@test -s build/gds/jacora_bitcell.gds && test -s build/gds/jacora_array.gds
 
 # BUILT SPICE
-build/spice/jacora_bitcell_load.spice: build/netlist/jacora_bitcell.spice jacora/loadcell.py | venv
+# The load cell is measured on the extracted bitcell, so it carries the cell's
+# share of every line.
+build/extracted/jacora_bitcell.spice: build/gds/jacora_bitcell.gds build/netlist/jacora_bitcell.spice signoff/bitcell.toml
+	signoff extract signoff/bitcell.toml jacora_bitcell
+	@test -s $@
+
+build/spice/jacora_bitcell_load.spice: build/extracted/jacora_bitcell.spice jacora/loadcell.py | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m jacora.loadcell $< $@
 
