@@ -54,6 +54,7 @@ xcdl14 dl14 0 cparasitic C=4f
 xcdl15 dl15 0 cparasitic C=4f
 
 * ROW 0
+* The drawn lines come with the extracted cell and the load cells measured on it.
 xpd al0 al1 al2 al3 sela0 sela1 sela2 sela3 selb0 selb1 selb2 selb3 vdd 0 jacora_predecode
 xcsa0 sela0 0 cparasitic C=24f
 xcsa1 sela1 0 cparasitic C=27f
@@ -64,10 +65,6 @@ xcsb1 selb1 0 cparasitic C=27f
 xcsb2 selb2 0 cparasitic C=27f
 xcsb3 selb3 0 cparasitic C=27f
 xrow sela0 selb0 wren rden cden wwl rwl cd cdb vdd 0 jacora_row_driver
-xcwwl wwl 0 cparasitic C=12f
-xcrwl rwl 0 cparasitic C=12f
-xccd cd 0 cparasitic C=12f
-xccdb cdb 0 cparasitic C=12f
 xrowload1 wwl rwl cd cdb vdd vdd vdd vdd vdd 0 jacora_bitcell_load
 xrowload2 wwl rwl cd cdb vdd vdd vdd vdd vdd 0 jacora_bitcell_load
 xrowload3 wwl rwl cd cdb vdd vdd vdd vdd vdd 0 jacora_bitcell_load
@@ -101,10 +98,6 @@ xload12 0 0 0 vdd wbl wblb rbl rblb vdd 0 jacora_bitcell_load
 xload13 0 0 0 vdd wbl wblb rbl rblb vdd 0 jacora_bitcell_load
 xload14 0 0 0 vdd wbl wblb rbl rblb vdd 0 jacora_bitcell_load
 xload15 0 0 0 vdd wbl wblb rbl rblb vdd 0 jacora_bitcell_load
-xcwbl wbl 0 cparasitic C=15f
-xcwblb wblb 0 cparasitic C=15f
-xcrbl rbl 0 cparasitic C=15f
-xcrblb rblb 0 cparasitic C=15f
 xcol pre_b wden sae dl0 wbl wblb rbl rblb q vdd 0 jacora_column
 xcq q 0 cparasitic C=5f
 
