@@ -61,7 +61,7 @@ def half(cell, mirrored):
     def put_via(name, x, y):
         put(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    # latch NMOS: WBL | AX (WWL) | q | PD (nq) | VSS at the centre
+    # latch NMOS, AX and PD
     put("Activ", 1.885, 0.6, 2.70, 1.0)
     put("Activ", 2.70, 0.6, CENTRE, 0.9)
     put_contact(2.035, 0.80)
@@ -70,7 +70,7 @@ def half(cell, mirrored):
     put("GatPoly", 2.14, 0.23, 2.44, 0.53)
     put_contact(2.29, 0.38)
 
-    # latch PMOS: qc | TP (CD) | q | PU (nq) | VDD at the centre
+    # latch PMOS, TP and PU
     put("Activ", 1.885, 3.10, 2.70, 3.40)
     put("Activ", 2.70, 3.10, 3.05, 3.25)
     put("Activ", 3.05, 3.10, CENTRE, 3.40)
@@ -82,10 +82,10 @@ def half(cell, mirrored):
     put("pSD", 1.705, 2.80, CENTRE, 3.70)
     put("NWell", 1.575, 2.79, CENTRE, 4.90)
 
-    # latch gate on the far node, with its cross-coupling contact
+    # gate of PD and PU
     put("GatPoly", 2.835, 0.42, 2.965, 3.43)
 
-    # capacitor NMOS gate: qc | TN (CDB) | q, under the PMOS pair
+    # capacitor gate TN
     put("Activ", 1.885, 2.05, 2.695, 2.35)
     put_contact(2.035, 2.20)
     put_contact(2.545, 2.20)
@@ -94,7 +94,7 @@ def half(cell, mirrored):
     put("GatPoly", 1.45, 2.50, 1.75, 2.80)
     put_contact(1.60, 2.65)
 
-    # read stack: VSS | RD (q) | RA (RWL) | RBLB, along the column
+    # read stack along the column
     put("Activ", 0.60, -0.15, 1.10, 2.13)
     put_contact(0.85, 0.0)
     put_contact(0.85, 1.98)
@@ -128,7 +128,7 @@ def half(cell, mirrored):
     put_via("Via1", 1.60, 2.955)
     put_via("Via1", 2.29, 3.71)
 
-    # METAL2: row lines, the read gate wire and the pads of the stacks
+    # METAL2
     put("Metal2", 0.0, 0.305, CENTRE, 0.505)         # WWL
     put("Metal2", 0.235, 0.715, 2.69, 0.915)         # q to RD
     put("Metal2", 1.64, 1.125, 2.14, 1.415)          # WBL pad
@@ -138,7 +138,7 @@ def half(cell, mirrored):
     put("Metal2", 0.0, 2.855, CENTRE, 3.055)         # CDB
     put("Metal2", 0.0, 3.61, CENTRE, 3.81)           # CD
 
-    # bitlines on Metal3, and the stack to Metal5
+    # bitlines and the stack to Metal5
     put_via("Via2", 1.75, 1.27)
     put_via("Via2", 0.85, 2.19)
     put_via("Via2", 1.30, 2.545)
@@ -189,8 +189,8 @@ def bitcell():
     box(cell, "Metal2", 2.40, 2.445, WIDTH - 2.805, 2.645)
 
     # CAPACITOR
-    # Metal5 is the nqc plate; qc comes up beside it to an island and over
-    # to the top plate on TopMetal1.
+    # Metal5 is the nqc plate. The qc stack lands on an island beside it, and
+    # TopMetal1 runs from the island to the top plate.
     mim = layout.create_cell("cmim", "SG13_dev", {"w": f"{MIM_SIDE}u", "l": f"{MIM_SIDE}u"})
     cell.insert(db.DCellInstArray(mim.cell_index(), db.DTrans(db.DVector(*MIM_ORIGIN))))
     box(cell, "Metal5", 1.16, 1.94, 1.81, 2.60)
