@@ -9,13 +9,15 @@ vdd vdd 0 {vdd}
 
 * PINS
 * Write 1, read, write 0, read, with the rising edges at 5, 25, 45 and 65 ns.
-* Inputs change with the falling edge before each access.
 * Exactly four clock pulses, so that no access starts at the end of the run.
+* WE and D change at the hold limit, 0.5 ns after each rising edge, and D
+* then carries the inverse of the data just written, as the next cycle may.
+* Every access is to word 0, so A stays low.
 vclk clk_src 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0
 + 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd} 75n {vdd} 75.1n 0)
 ven en_src 0 {vdd}
-vwe we_src 0 pulse({vdd} 0 15n 100p 100p 19.9n 40n)
-vd0 d0_src 0 pulse({vdd} 0 35n 100p 100p 1u 2u)
+vwe we_src 0 pwl(0 {vdd} 5.5n {vdd} 5.6n 0 25.5n 0 25.6n {vdd} 45.5n {vdd} 45.6n 0)
+vd0 d0_src 0 pwl(0 {vdd} 5.5n {vdd} 5.6n 0 45.5n 0 45.6n {vdd})
 vdx dx_src 0 0
 va a_src 0 0
 xbclk clk clk_src vdd 0 sg13g2_buf_2
@@ -109,6 +111,8 @@ xcol pre_b wden sae dl0 wbl wblb rbl rblb q vdd 0 jacora_column
 xcq q 0 cparasitic C=5f
 
 .ic v(xdut.q)=0 v(xdut.nq)={vdd} v(xdut.qc)=0 v(xdut.nqc)={vdd}
+* Q starts low, so that both reads toggle it and are timed.
+.ic v(xcol.xsense.latch)=0 v(xcol.xsense.latch_b)={vdd}
 .save v(rwl) v(cd) v(cdb) v(xctl.start) v(xctl.cd_end) v(clk) v(en) v(we) v(d0) v(sae) v(wwl) v(xdut.q) v(xdut.nq) v(xdut.qc) v(xdut.nqc) v(rbl) v(rblb) v(q) v(vdd)
 .tran 50p 86n
 

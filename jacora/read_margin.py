@@ -43,6 +43,25 @@ def completion(data, start, stop, bit, vdd):
     return time[inside][bad[-1] + 1]
 
 
+def write_end_rise(data, start, stop, bit):
+    # the node written low, from the end of the write to the next access
+    node = "v(xdut.nq)" if bit else "v(xdut.q)"
+    time = data["time"]
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([value_at(data, node, start)], data[node][inside],
+                             [value_at(data, node, stop)]))
+    return float(np.max(window) - window[0])
+
+
+def access_time(data, start, stop, bit, half):
+    # CLK to Q of a read that must toggle Q, the whole cycle where Q never gets there
+    if (value_at(data, "v(q)", start) > half) == bit:
+        return None
+    edges = crossings(data["time"], data["v(q)"], half, rising=bit)
+    edges = edges[(edges > start) & (edges < stop)]
+    return float((edges[0] if edges.size else stop) - start)
+
+
 def analyse(data):
     time = data["time"]
     vdd = float(np.median(data["v(vdd)"]))
@@ -73,7 +92,8 @@ def analyse(data):
                 done = stop if late is None else late
                 if late is None:
                     print(f"write at {start * 1e9:.2f} ns: not complete by the next edge")
-            writes.append((start, bit, done, wwl_fall[0]))
+            rise = write_end_rise(data, min(done, wwl_fall[0]), stop, bit)
+            writes.append((start, bit, done, wwl_fall[0], rise))
             stored = bit
         else:
             if stored is None:
@@ -86,7 +106,8 @@ def analyse(data):
                         - value_at(data, "v(rblb)", sae_rise[0]))
             output = value_at(data, "v(q)", stop - SAMPLE_BEFORE_EDGE)
             valid = abs(output - half) > 0.3 * vdd
-            reads.append((start, stored, split, valid and (output > half) == stored))
+            access = access_time(data, start, stop, stored, half)
+            reads.append((start, stored, split, valid and (output > half) == stored, access))
 
     for bit in (False, True):
         if not any(entry[1] == bit for entry in writes):
@@ -97,17 +118,24 @@ def analyse(data):
 
 
 def report(writes, reads):
-    for start, bit, done, wwl_fall in writes:
+    for start, bit, done, wwl_fall, rise in writes:
         print(f"write {int(bit)} at {start * 1e9:.2f} ns: complete at "
-              f"{(done - start) * 1e9:.3f} ns, WWL falls at {(wwl_fall - start) * 1e9:.3f} ns")
-    for start, bit, split, correct in reads:
+              f"{(done - start) * 1e9:.3f} ns, WWL falls at {(wwl_fall - start) * 1e9:.3f} ns, "
+              f"low node rises {rise * 1e3:.1f} mV after")
+    for start, bit, split, correct, access in reads:
+        timing = "not timed" if access is None else f"CLK to Q {access * 1e9:.3f} ns"
         print(f"read {int(bit)} at {start * 1e9:.2f} ns: split {split * 1e3:.1f} mV, "
-              f"{'correct' if correct else 'wrong'}")
+              f"{timing}, {'correct' if correct else 'wrong'}")
+    timed = [entry[4] for entry in reads if entry[4] is not None]
+    if not timed:
+        raise ValueError("no read toggles Q")
     figures = {
         "split_mv": min(entry[2] for entry in reads) * 1e3,
         "write_slack_ns": min(entry[3] - entry[2] for entry in writes) * 1e9,
         "write_complete_ns": max(entry[2] - entry[0] for entry in writes) * 1e9,
+        "write_end_rise_mv": max(entry[4] for entry in writes) * 1e3,
         "read_errors": sum(1 for entry in reads if not entry[3]),
+        "clk_to_q_ns": max(timed) * 1e9,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -5,33 +5,42 @@
 * The latches get their own clock branch, so that their gate load stays off
 * the path from CLK to the row enables.
 xclk1 clk_b CLK VDD VSS sg13g2_inv_1
-xclk2 clk_i clk_b VDD VSS sg13g2_inv_2
+xclk2 clk_i clk_b VDD VSS sg13g2_inv_1
 xclk3 clk_p clk_b VDD VSS sg13g2_inv_1
 
+* ADDRESS AND DATA LATCH GATE
+* The A and D latches open when CLK falls, but after a write only once WDEN
+* has fallen, which waits for the replica WWL. Otherwise the next cycle's D
+* and A would reach the write drivers and the decoder while the row is still
+* open. EN and WE stay on the plain clock, because gating them by WDEN closes
+* a loop through the write enables that the operating point does not solve.
+xhold wden_b WDEN VDD VSS sg13g2_inv_1
+xclkd clk_d clk_b wden_b VDD VSS sg13g2_nand2_2
+
 * INPUT LATCHES
-* Every latch is transparent while CLK is low and holds through the access phase.
+* Every latch is transparent while its gate is low and holds through the access phase.
 xlen en_l EN clk_i VDD VDD VSS sg13g2_dllrq_1
 xlwe we_l WE clk_i VDD VDD VSS sg13g2_dllrq_1
-xla0 AL0 A0 clk_i VDD VDD VSS sg13g2_dllrq_1
-xla1 AL1 A1 clk_i VDD VDD VSS sg13g2_dllrq_1
-xla2 AL2 A2 clk_i VDD VDD VSS sg13g2_dllrq_1
-xla3 AL3 A3 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld0 DL0 D0 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld1 DL1 D1 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld2 DL2 D2 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld3 DL3 D3 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld4 DL4 D4 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld5 DL5 D5 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld6 DL6 D6 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld7 DL7 D7 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld8 DL8 D8 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld9 DL9 D9 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld10 DL10 D10 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld11 DL11 D11 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld12 DL12 D12 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld13 DL13 D13 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld14 DL14 D14 clk_i VDD VDD VSS sg13g2_dllrq_1
-xld15 DL15 D15 clk_i VDD VDD VSS sg13g2_dllrq_1
+xla0 AL0 A0 clk_d VDD VDD VSS sg13g2_dllrq_1
+xla1 AL1 A1 clk_d VDD VDD VSS sg13g2_dllrq_1
+xla2 AL2 A2 clk_d VDD VDD VSS sg13g2_dllrq_1
+xla3 AL3 A3 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld0 DL0 D0 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld1 DL1 D1 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld2 DL2 D2 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld3 DL3 D3 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld4 DL4 D4 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld5 DL5 D5 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld6 DL6 D6 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld7 DL7 D7 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld8 DL8 D8 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld9 DL9 D9 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld10 DL10 D10 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld11 DL11 D11 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld12 DL12 D12 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld13 DL13 D13 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld14 DL14 D14 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld15 DL15 D15 clk_d VDD VDD VSS sg13g2_dllrq_1
 
 * ACCESS PHASE
 xact act_b clk_p en_l VDD VSS sg13g2_nand2_1
@@ -58,14 +67,25 @@ xcdg cden_n wr_b cd_end VDD VSS sg13g2_nor2_1
 xcden CDEN cden_n VDD VSS sg13g2_buf_2
 xwset wren_n CDEN WREN wr VDD VSS sg13g2_o21ai_1
 xwren WREN wren_n VDD VSS sg13g2_inv_2
-xwden WDEN wr_b VDD VSS sg13g2_inv_2
+
+* WRITE END
+* WDEN rises with the write and falls only after a replica of the row's WWL
+* has fallen, so that the drivers hold WBL and WBLB until the access devices
+* are off. The replica row driver is always selected and carries the access
+* gates of a row (32 x 0.4u) and its wire.
+xreplica VDD VDD WREN VSS VSS wwl_replica rwl_replica cd_replica cdb_replica VDD VSS jacora_row_driver
+xreplica_gates VSS wwl_replica VSS VSS sg13_lv_nmos w=12.8u l=0.13u ng=16
+xwwlb wwl_replica_b wwl_replica VDD VSS sg13g2_inv_1
+xwden WDEN wr_b wwl_replica_b VDD VSS sg13g2_nand2_2
 
 * WIRE LOADS
-xcw1 clk_i VSS cparasitic C=3f
+xcw1 clk_d VSS cparasitic C=3f
+xcw9 clk_i VSS cparasitic C=1f
 xcw7 clk_p VSS cparasitic C=1f
 xcw2 start VSS cparasitic C=1f
 xcw3 rd_b VSS cparasitic C=1f
 xcw4 wr_b VSS cparasitic C=1f
 xcw5 sae_tap VSS cparasitic C=1f
 xcw6 cd_end VSS cparasitic C=1f
+xcw8 wwl_replica VSS cparasitic C=12f          ; one row of wire, as the real WWL
 .ends

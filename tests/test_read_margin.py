@@ -17,8 +17,18 @@ def step(time, when, start, stop, width=0.1):
     return ramp(time, [(0, start), (when, start), (when + width, stop), (100, stop)])
 
 
-def column(split_one=0.2, split_zero=0.12, done_one=8.0, done_zero=49.0, q_out=(1, 0)):
-    """Write 1, read, write 0, read, with SAE 1 ns after each read edge."""
+def bump(time, when, height, width=0.4):
+    """A triangle of the given height in volts, centred on when (ns)."""
+    return ramp(time, [(0, 0), (when - width / 2, 0), (when, height), (when + width / 2, 0), (100, 0)])
+
+
+def column(split_one=0.2, split_zero=0.12, done_one=8.0, done_zero=49.0, q_out=(1, 0),
+           rise_one=0.0, rise_zero=0.0):
+    """Write 1, read, write 0, read, with SAE 1 ns after each read edge.
+
+    rise_one lifts nq, the low node after the write of 1, at 16 ns, and rise_zero
+    lifts q, the low node after the write of 0, at 56 ns.
+    """
     time = np.arange(0, 86e-9, 20e-12)
     data = {"time": time}
     data["v(clk)"] = ramp(time, sum(([(edge * 1e9, 0), (edge * 1e9 + 0.1, VDD),
@@ -38,7 +48,8 @@ def column(split_one=0.2, split_zero=0.12, done_one=8.0, done_zero=49.0, q_out=(
                     (done_zero - 2, VDD), (done_zero - 1.9, 0)])
     plate = ramp(time, [(0, 0), (done_one - 0.1, 0), (done_one, VDD),
                         (done_zero - 0.1, VDD), (done_zero, 0)])
-    data["v(xdut.q)"], data["v(xdut.nq)"] = q, VDD - q
+    data["v(xdut.q)"] = q + bump(time, 56, rise_zero)
+    data["v(xdut.nq)"] = VDD - q + bump(time, 16, rise_one)
     data["v(xdut.qc)"], data["v(xdut.nqc)"] = plate, VDD - plate
 
     # the falling bitline has lost exactly the split when SAE crosses VDD/2 (26.05 ns)
@@ -89,6 +100,8 @@ def test_known_column(capsys):
     assert result["write_slack_ns"] == pytest.approx(55.65 - 49.0, abs=0.05)
     assert result["write_complete_ns"] == pytest.approx(49.0 - 45.05, abs=0.05)
     assert result["read_errors"] == 0
+    assert result["write_end_rise_mv"] == pytest.approx(0, abs=0.1)
+    assert result["clk_to_q_ns"] == pytest.approx(27.05 - 25.05, abs=0.02)
 
 
 def test_case_file_through_main(capsys):
@@ -164,3 +177,83 @@ def test_truncated_run_fails(capsys):
     data = {name: values[:values.size * 3 // 4] for name, values in column().items()}
     with pytest.raises(ValueError):
         read_margin.analyse(data)
+
+
+# LOW NODE AFTER THE WRITE
+
+def test_known_rise(capsys):
+    assert figures(column(rise_one=0.08), capsys)["write_end_rise_mv"] == pytest.approx(80, abs=1)
+
+
+def test_rise_case_file_through_main(capsys):
+    assert read_margin.main(["read_margin", f"{CASES}/read_margin_rise.dat"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(printed["write_end_rise_mv"]) == pytest.approx(60, abs=1)
+
+
+@pytest.mark.parametrize("one, zero", [(0.08, 0.03), (0.03, 0.08)])
+def test_larger_rise_wins_either_order(one, zero, capsys):
+    assert figures(column(rise_one=one, rise_zero=zero), capsys)["write_end_rise_mv"] == \
+        pytest.approx(80, abs=1)
+
+
+def test_high_node_is_not_the_low_node(capsys):
+    data = column()
+    # q is high after the write of 1 and nq after the write of 0
+    data["v(xdut.q)"] = data["v(xdut.q)"] + bump(data["time"], 16, 0.1)
+    data["v(xdut.nq)"] = data["v(xdut.nq)"] + bump(data["time"], 56, 0.1)
+    assert figures(data, capsys)["write_end_rise_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_rise_before_the_write_ends_is_not_counted(capsys):
+    # nq is still falling from the flip 1 ns before completion; a bump at 7.5 ns
+    # lies inside the write of 1, which completes at 8 ns
+    data = column()
+    data["v(xdut.nq)"] = data["v(xdut.nq)"] + bump(data["time"], 7.5, 0.1, width=0.2)
+    assert figures(data, capsys)["write_end_rise_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_rise_after_the_next_edge_is_not_counted(capsys):
+    data = column()
+    data["v(xdut.nq)"] = data["v(xdut.nq)"] + bump(data["time"], 27, 0.1)
+    assert figures(data, capsys)["write_end_rise_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_missing_low_node_column_fails(capsys):
+    assert read_margin.main(["read_margin", f"{CASES}/read_margin_no_nq.dat"]) == 1
+    assert "v(xdut.nq)" in capsys.readouterr().err
+
+
+def test_garbled_rise_file_fails(capsys):
+    assert read_margin.main(["read_margin", f"{CASES}/read_margin_rise_garbled.dat"]) == 1
+
+
+# CLK TO Q
+
+@pytest.mark.parametrize("first, second", [(27.0, 68.0), (28.0, 67.0)])
+def test_slower_read_sets_clk_to_q_either_order(first, second, capsys):
+    data = column()
+    data["v(q)"] = ramp(data["time"], [(0, 0), (first, 0), (first + 0.1, VDD),
+                                       (second, VDD), (second + 0.1, 0)])
+    assert figures(data, capsys)["clk_to_q_ns"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_read_that_keeps_q_is_not_timed(capsys):
+    # Q is already high before the read of 1, so only the read of 0 is timed
+    data = column()
+    data["v(q)"] = ramp(data["time"], [(0, VDD), (68, VDD), (68.1, 0)])
+    assert figures(data, capsys)["clk_to_q_ns"] == pytest.approx(68.05 - 65.05, abs=0.02)
+
+
+def test_read_that_never_reaches_q_takes_the_cycle(capsys):
+    result = figures(column(q_out=(0, 0)), capsys)
+    assert result["clk_to_q_ns"] == pytest.approx(20, abs=0.02)
+    assert result["read_errors"] == 1
+
+
+def test_no_toggling_read_fails(capsys):
+    data = column()
+    data["v(q)"] = ramp(data["time"], [(0, VDD), (60, VDD), (60.1, 0)])
+    with pytest.raises(ValueError, match="no read toggles Q"):
+        read_margin.report(*read_margin.analyse(data))

@@ -2,7 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from jacora.sequence import (HOLD, SETUP, checkerboard, pattern_accesses, pin_waveforms,
+from jacora.sequence import (HOLD, SETUP, SOURCE_EDGE, checkerboard, pattern_accesses, pin_waveforms,
                              rise_time, stimulus, checked_cells)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,3 +52,28 @@ def test_committed_netlists_match_their_generator(tmp_path):
     for name in ("jacora_array", "jacora_array_pattern", "jacora_macro"):
         generated = (tmp_path / f"{name}.spice").read_text()
         assert generated == (ROOT / "spice" / f"{name}.spice").read_text(), name
+
+
+def source_edges(text, name):
+    """Mid-points (s) of the level changes of one PWL source in a stimulus file."""
+    line = next(line for line in text.splitlines() if line.startswith(f"v{name}_source "))
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    points = [(float(words[index].rstrip("n")) * (1e-9 if words[index].endswith("n") else 1),
+               words[index + 1]) for index in range(0, len(words), 2)]
+    return [(start + stop) / 2 for (start, before), (stop, after) in zip(points, points[1:])
+            if before != after]
+
+
+def test_address_data_and_write_enable_change_exactly_at_the_hold_limit():
+    # the interface's own figures, so that a change to the module's constants is caught
+    setup, hold = 1e-9, 0.5e-9
+    accesses = pattern_accesses()
+    text = stimulus(accesses, True, [], "xa")
+    clock = [rise_time(cycle) + SOURCE_EDGE / 2 for cycle in range(len(accesses))]
+    pins = ["we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
+    for pin in pins:
+        edges = source_edges(text, pin)
+        for rise in clock:
+            assert any(abs(edge - (rise + hold)) < 1e-13 for edge in edges), (pin, rise)
+            assert not any(rise - setup + 1e-13 < edge < rise + hold - 1e-13 for edge in edges), \
+                (pin, rise)
