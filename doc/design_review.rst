@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and arithmetic alone.
 Each finding below was met by a change to the plan, and each names the bench,
 test or part that covers it. Where that part is not built yet, the finding
-stays open on ``signoff/pending``.
+stays open on ``signoff/pending``. Findings 13 to 21 come from a second
+review, of the first landing with its waveforms and runs.
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +87,8 @@ stays open on ``signoff/pending``.
        the window opens after settling. The pattern and power transients start
        with ``uic``, because the operating point of the whole macro took 10
        minutes at ss, so the capacitors start uncharged and the cells settle
-       from their ``.ic`` in the first 10 ns. The leakage deck keeps its
-       operating point.
+       from their ``.ic`` in the first 10 ns. The leakage deck starts the
+       same way and settles for 50 us (finding 15).
      - ``power`` and ``leakage``, which also print ``unresolved_cells``.
    * - 10
      - A write, or EN low with the clock running. The sense amplifier fires
@@ -119,3 +120,71 @@ stays open on ``signoff/pending``.
        those limits.
      - The controller, its flow and the pattern with the controller, not
        built yet.
+   * - 13
+     - End of a write, every corner. The input latches opened with CLK low
+       and passed the next cycle's data to the write drivers while WWL was
+       still high, and WDEN fell with CLK, so WBLB returned high under a
+       conducting access device. At ss the low node rose 80 mV and qc
+       overshot to 1.13 V.
+     - serious
+     - WWL falls first and WDEN after it, and the address and data latches
+       stay closed until WDEN has fallen.
+     - ``read_margin`` row ``write_end_rise`` at every corner; the pattern
+       changes A, D and WE exactly at the hold limit
+       (``tests/test_sequence.py``).
+   * - 14
+     - The drawn cell. The MIM's plates load qc and nqc differently, so a
+       strike on nq of a stored one differs from the strike on q.
+     - moderate
+     - Both polarities are bisected, and the worse one is the cell's figure.
+     - ``qcrit_nq`` and its row ``qcrit_ratio_nq`` at every corner; the
+       crossings (``doc/crossings.rst``).
+   * - 15
+     - The leakage deck's operating point took 10.5 minutes at tt.
+     - moderate
+     - The deck starts with ``uic`` from the cells' ``.ic`` and runs 100 us,
+       with the window from 50 to 90 us, after the idle stacks have settled.
+       It reads 45.30 nA at tt, as the operating point did.
+     - The CPU table in the README.
+   * - 16
+     - ff at 105 C. Standby leakage is 4.71 uA against the 2 uA stretch row.
+     - serious (stretch row)
+     - Lengthened the idle row-driver pull-ups; two further levers were
+       measured and are recorded in ``doc/leakage.rst``.
+     - ``leakage`` prints the current of each block (``standby_*_na``); the
+       three attempts are in ``doc/leakage.rst``. The row stays unmet.
+   * - 17
+     - Read access at ss, 2.84 ns against the 3 ns stretch row.
+     - moderate (stretch row)
+     - A faster sense path with the offset sigma kept within 8 mV.
+     - ``read_access_fast`` on the extracted column at every corner, and
+       ``sa_offset``.
+   * - 18
+     - The first read after standby, if the read bitlines float.
+     - serious (if that lever is used)
+     - The read bitlines stay precharged in standby, so no read starts from
+       sagged bitlines. The floating-bitline lever was only measured on a
+       copy (``doc/leakage.rst``).
+     - None needed while the bitlines stay precharged.
+   * - 19
+     - The gate-polarity fault once the bitcell has its layout key. A patch
+       to the schematic no longer moves any figure.
+     - serious
+     - The slip is planted in the layout script, and the fault rebuilds the
+       GDS.
+     - Fault ``tg_gate_cd``, caught by ``qcrit_ratio`` at every corner on the
+       extracted cell.
+   * - 20
+     - The lone bitcell in its own configuration, with ties only in a tie
+       column, fails LU.b and leaves its N-well on no net.
+     - serious
+     - Every cell holds a substrate tie and an N-well tie on the rail edges
+       that its mirrored neighbours share.
+     - DRC and LVS of ``signoff/bitcell.toml`` and ``signoff/array.toml``;
+       ``tests/test_drawn_rules.py`` (LU.b with our own script).
+   * - 21
+     - The skipped-read logic fault against a bench of single-cell faults.
+     - serious
+     - The controller's bench checks the operation sequence and count
+       against the model.
+     - The controller and its bench, not built yet.
