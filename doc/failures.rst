@@ -125,3 +125,66 @@ xschem exit status
 - Cause: xschem exits with status 10 after writing some netlists.
 - Fix: the Makefile ignores the status and checks that the netlist holds the
   cell's ``.subckt`` and ``.ends`` instead.
+
+Drawn cell: q merged with nq
+----------------------------
+
+- Seen: LVS of the first drawn bitcell found one NMOS and one PMOS too few,
+  and q and nq on one net.
+- Cause: the cross-coupling vias were drawn inside the half-cell that the
+  script mirrors, so each via's mirror copy landed on the other node's wire.
+- Fix: the cross-coupling vias are drawn once, outside the mirrored half.
+
+Drawn cell still simulated as a schematic
+-----------------------------------------
+
+- Seen: qcrit gave the schematic's figures after the bitcell got its layout
+  key in ``signoff/jacora.toml``.
+- Cause: in a configuration of kind models, a cell's ``netlist`` key takes
+  precedence over its layout.
+- Fix: the bitcell has ``layout`` and ``parasitics = "c"`` and no
+  ``netlist`` key.
+
+Bitline loads counted twice
+---------------------------
+
+- Seen: ``read_split`` fell to 25.8 mV at ss once the load cells were
+  measured on the extracted cell.
+- Cause: the read_margin deck still carried its estimated 12 fF row and
+  15 fF column wire loads on top of load cells that now hold their wiring.
+- Fix: the estimates are gone. The split is 86.6 mV at ss on the extracted
+  cell (``signoff sim signoff/jacora.toml read_margin --corner ss``).
+
+Measure on a node difference
+----------------------------
+
+- Seen: ``no such vector`` from a ``.meas`` on ``v(a,b)`` of two inner
+  nets of the extracted cell.
+- Fix: ``par('v(a)-v(b)')``.
+
+Substrate tie implant too small
+-------------------------------
+
+- Seen: DRC pSD.k on the lone bitcell.
+- Cause: the substrate tie's pSD was below 0.25 um2.
+- Fix: it is 0.70 by 0.36 um.
+
+Wide-metal script blind
+-----------------------
+
+- Seen: our wide-metal space script reported no violation on test layouts
+  with spaces 10 nm below the rule.
+- Cause: KLayout's separation check shields by default, and the wide lines
+  are cut from the same metal that they are checked against.
+- Fix: shielding is off. A third shape cannot fit in a gap this narrow
+  without breaking the minimum width and space, so no false pair is added.
+
+Longer RWL pull-up cut the read split
+-------------------------------------
+
+- Seen: with the RWL pull-up at 3/0.2 um instead of 2/0.13 um, for its
+  leakage, the split at SAE fell from 166.9 to 84.9 mV at ss and from 220.4
+  to 92.0 mV at sf (schematic).
+- Cause: RWL rose 55 ps later while the replica chain fired SAE at the same
+  time, and the bitlines split at about 1.5 mV/ps.
+- Fix: reverted; the RWL pull-up stays at 2/0.13 um.
