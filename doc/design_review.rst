@@ -119,3 +119,23 @@ stays open on ``signoff/pending``.
        those limits.
      - The controller, its flow and the pattern with the controller, not
        built yet.
+   * - 13
+     - End of a write, every corner. The input latches open when CLK falls
+       and pass the next cycle's D to the write drivers, and WDEN falls with
+       CLK, while WWL is still high. WBLB returns high under a conducting
+       access device.
+     - serious
+     - WDEN falls after a replica WWL, and the address and data latches
+       stay closed until WDEN has fallen, so WWL falls first and WDEN after
+       it while the latches still hold.
+     - ``read_margin`` (row ``write_end_rise``, every corner), with WE and D
+       changing at the hold limit; ``pattern``, whose pins change at the
+       hold limit (``tests/test_sequence.py``).
+   * - 17
+     - Read access at ss, 2.84 ns against the 3 ns stretch row, because the
+       StrongARM's tail was weakened for its offset.
+     - moderate (stretch row)
+     - A double-tail latch in place of the StrongARM, whose offset no
+       longer rests on a weak tail.
+     - ``read_margin`` (figure ``clk_to_q_ns``, every corner),
+       ``sa_offset_sigma``, ``read_access_fast`` in ``pattern``.

@@ -125,3 +125,52 @@ xschem exit status
 - Cause: xschem exits with status 10 after writing some netlists.
 - Fix: the Makefile ignores the status and checks that the netlist holds the
   cell's ``.subckt`` and ``.ends`` instead.
+
+Write ended under an open row
+-----------------------------
+
+- Seen: in ``read_margin`` at ss the node written low rose 79 mV about
+  0.9 ns after CLK fell, and qc overshot to 1.13 V. With the inputs changing
+  at the 0.5 ns hold limit, so that the latches pass the inverse data, the
+  rise was 117 mV.
+- Cause: the input latches open when CLK falls and passed the next cycle's
+  D to the write drivers, and WDEN fell with CLK, while WWL stayed high
+  until about 1 ns after CLK fell at ss. WBLB returned high under a
+  conducting access device.
+- Fix: WDEN now falls only after a replica WWL has fallen (a row driver
+  that is always selected, with the access gates and wire of a row), and
+  the A and D latches stay closed until WDEN is low. The rise is now 0 mV
+  at every corner, and the ``write_end_rise`` row holds it.
+
+Operating point lost with gated latches
+---------------------------------------
+
+- Seen: ``read_margin`` stopped at ss with ``Transient op failed, timestep
+  too small`` once every input latch waited for WDEN.
+- Cause: EN and WE reach WDEN through the access and write enables, so
+  their latches closed a loop through WDEN. The loop is open in logic while
+  CLK is low, but gmin and source stepping did not find the solution.
+- Fix: only the A and D latches wait for WDEN. EN and WE keep the plain
+  clock, since they only act through the access phase gate.
+
+Slow read
+---------
+
+- Seen: CLK to Q was 2.82 ns at ss against the 3 ns stretch row. SAE came
+  1.08 ns after CLK, the StrongARM took 0.85 ns to pull set_b down and the
+  SR latch and buffer another 0.89 ns, most of it in the slow set_b edge.
+- Cause: the StrongARM's 0.3u/1u tail, chosen for its offset, also carried
+  the whole regeneration current.
+- Fix: a double-tail latch. A first stage with a 1u/0.5u tail and an
+  8u/0.5u input pair discharges di_set and di_reset, and a second stage
+  with its own 2u PMOS tail regenerates as soon as the faster di node
+  releases its output. The latch offset is divided by the first stage's
+  gain, so the tail no longer trades speed for offset. CLK to Q is now
+  1.83 ns at ss and 1.54 ns at sf in ``read_margin``.
+- Sizes tried, 30 samples of ``sa_offset`` at tt: a 1u/0.5u tail with a
+  small second stage gave 10.9 mV; larger second-stage devices 7.4 mV; a
+  0.5u/1u tail on top 6.7 mV at 226 fJ a read; the 8u input pair 6.8 mV at
+  199 fJ, which we kept; a second stage with 0.5u-long reset devices
+  9.7 mV. A second stage powered through PMOS devices gated by di_set and
+  di_reset changed its decision several times within a sweep, because its
+  supply node kept the last cycle's charge, so it was dropped.
