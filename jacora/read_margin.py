@@ -44,7 +44,9 @@ def completion(data, start, stop, bit, vdd):
 
 
 def write_end_rise(data, start, stop, bit):
-    # the node written low, from the end of the write to the next access
+    # Largest rise of the node written low above its level at start, the
+    # write's completion or WWL falling, whichever comes first. The latches
+    # can only disturb the cell after that, up to the next access.
     node = "v(xdut.nq)" if bit else "v(xdut.q)"
     time = data["time"]
     inside = (time > start) & (time < stop)

@@ -2,7 +2,7 @@
 
 Jacora is a soft-error-hardened 16-word by 16-bit configuration SRAM macro on IHP SG13G2 (sg13_lv devices, 1.2 V, 1.08 to 1.32 V, -40 to 105 C). It holds the setpoints and thresholds of a PMIC, where one upset bit moves a rail. Every bit is a 14T cell whose latch reaches a cap_cmim between qc and nqc through two transmission gates. A strike on a storage node must also charge the capacitor before the cell flips, so the cell's critical charge is well above that of the same latch with its gates held open.
 
-The gates conduct in standby and open for a write. The write drivers flip the latch with the capacitor cut off, the replica chain then reconnects the capacitor while WWL is still high, and the drivers rewrite the cell with the capacitor attached. Reads use a separate two-transistor stack on each storage node and a StrongARM sense amplifier per column, so a read never disturbs the latch.
+The gates conduct in standby and open for a write. The write drivers flip the latch with the capacitor cut off, the replica chain then reconnects the capacitor while WWL is still high, and the drivers rewrite the cell with the capacitor attached. Reads use a separate two-transistor stack on each storage node and a double-tail latch sense amplifier per column, so a read never disturbs the latch. A write ends with WWL first, then the write drivers let go, and only then do the address and data latches pass the next cycle's inputs.
 
 This is a first cut at transistor level. The leaf cells are schematics, the array and periphery are SPICE, and nothing is drawn yet.
 
@@ -38,19 +38,23 @@ Every figure below is from a schematic run on this machine (ngspice 45, the kit'
 |---|---|---|---|---|
 | Critical charge ratio | at least 1.3 | 2.22 (tt 2.64, range 2.22 to 3.81) | fs | qcrit, all corners, schematic |
 | Critical charge, gates conducting / held open | | 33.3 fC / 12.6 fC | tt | qcrit, tt, schematic |
-| Pattern bit errors | 0 | 0 at every corner | | pattern, each corner, schematic |
-| Read access, CLK to Q | at most 6 ns (stretch 3 ns) | 2.84 ns (tt 1.91, sf 2.63, ff 1.78, fs 1.42) | ss | pattern, each corner, schematic |
+| Pattern bit errors | 0 | 0 at ss after the write-end and sense amplifier changes, 0 at every corner before them | | pattern, ss (others not rerun), schematic |
+| Read access, CLK to Q | at most 6 ns (stretch 3 ns) | 1.92 ns at ss, 2.84 ns before the double-tail latch | ss | pattern, ss (others not rerun), schematic |
 | Hold SNM | at least 140 mV | 425.7 mV (tt 485.9) | sf | snm, all corners, schematic |
 | Hold SNM mean - 4 sigma, ss, 1.08 V, 100 samples | at least 50 mV | 451.8 mV (mean 478.4, sigma 6.65) | ss | snm, mismatch, schematic |
 | Hold SNM mean - 4 sigma, ff, 1.08 V, 100 samples | at least 50 mV | 359.1 mV (mean 387.6, sigma 7.12) | ff | snm, mismatch, schematic |
-| Supply current, alternating write and read at 50 MHz | at most 200 uA | 144.2 uA | tt | power, tt, schematic |
+| Supply current, alternating write and read at 50 MHz | at most 200 uA | 154.2 uA | tt | power, tt, schematic |
 | Standby leakage | at most 250 nA | 45.3 nA | tt | leakage, tt, schematic |
 | Standby leakage, ff, 105 C (stretch) | at most 2 uA | 4.71 uA, missed | ff | leakage, ff, schematic |
-| Read bitline split at SAE (our row) | at least 72 mV | 167.3 mV (tt 358.4) | ss | read_margin, all corners, schematic |
-| Write complete before WWL falls (our row) | at least 0 ns of slack | 4.54 ns (tt 6.32) | ss | read_margin, all corners, schematic |
-| Sense amplifier offset sigma, 30 samples (our row) | at most 8 mV | 6.19 mV | tt | sa_offset, mismatch, schematic |
+| Read bitline split at SAE (our row) | at least 72 mV | 149.4 mV (tt 324.9) | ss | read_margin, all corners, schematic |
+| Write complete before WWL falls (our row) | at least 0 ns of slack | 4.52 ns (tt 6.32) | ss | read_margin, all corners, schematic |
+| Rise of the low node after a write (our row) | at most 70 mV | 0 mV at every corner | | read_margin, all corners, schematic |
+| CLK to Q in the one-column bench (figure) | | 1.83 ns (tt 1.21, sf 1.54, ff 0.92, fs 0.94) | ss | read_margin, all corners, schematic |
+| Sense amplifier offset sigma, 30 samples (our row) | at most 8 mV | 6.76 mV | tt | sa_offset, mismatch, schematic |
 
-Both planted faults are caught by `signoff run` in CI, each run at every corner on the schematic. With the gate of TN1 on CD the critical charge ratio falls to 0.97 at fs and below 1.3 at four corners; with the SAE tap two stages early the split at SAE is 8.4 mV at ss and below 72 mV at all five.
+The figures of read_margin, sa_offset, power and the pattern at ss that changed with the end of the write and the double-tail latch come from `signoff sim` alone, not yet from a whole CI run.
+
+Both planted faults are caught by `signoff run` in CI, each run at every corner on the schematic. With the gate of TN1 on CD the critical charge ratio falls to 0.97 at fs and below 1.3 at four corners; with the SAE tap two stages early the split at SAE was 8.4 mV at ss and below 72 mV at all five. With the double-tail latch, the early tap gives 7.3 mV at ss, 21.9 at sf, 31.4 at tt, 64.7 at ff and 41.0 at fs (read_margin on the patched schematic with `signoff sim`, not yet through the fault check of `signoff run`).
 
 The stretch leakage row is missed by more than a factor of two. Leakage grows about 100 times from tt to ff at 105 C here, against the 25 to 45 times that the plan assumed.
 
