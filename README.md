@@ -44,7 +44,7 @@ Every figure below is from a schematic run on this machine (ngspice 45, the kit'
 | Hold SNM mean - 4 sigma, ss, 1.08 V, 100 samples | at least 50 mV | 451.8 mV (mean 478.4, sigma 6.65) | ss | snm, mismatch, schematic |
 | Hold SNM mean - 4 sigma, ff, 1.08 V, 100 samples | at least 50 mV | 359.1 mV (mean 387.6, sigma 7.12) | ff | snm, mismatch, schematic |
 | Supply current, alternating write and read at 50 MHz | at most 200 uA | 154.2 uA | tt | power, tt, schematic |
-| Standby leakage | at most 250 nA | 45.3 nA | tt | leakage, tt, schematic |
+| Standby leakage | at most 250 nA | 58.4 nA (45.3 before the double-tail latch and the replica row driver) | tt | leakage, tt, schematic |
 | Standby leakage, ff, 105 C (stretch) | at most 2 uA | 4.71 uA, missed | ff | leakage, ff, schematic |
 | Read bitline split at SAE (our row) | at least 72 mV | 149.4 mV (tt 324.9) | ss | read_margin, all corners, schematic |
 | Write complete before WWL falls (our row) | at least 0 ns of slack | 4.52 ns (tt 6.32) | ss | read_margin, all corners, schematic |
@@ -52,7 +52,7 @@ Every figure below is from a schematic run on this machine (ngspice 45, the kit'
 | CLK to Q in the one-column bench (figure) | | 1.83 ns (tt 1.21, sf 1.54, ff 0.92, fs 0.94) | ss | read_margin, all corners, schematic |
 | Sense amplifier offset sigma, 30 samples (our row) | at most 8 mV | 6.76 mV | tt | sa_offset, mismatch, schematic |
 
-The figures of read_margin, sa_offset, power and the pattern at ss that changed with the end of the write and the double-tail latch come from `signoff sim` alone, not yet from a whole CI run.
+The figures of read_margin, sa_offset, power, leakage at tt and the pattern at ss that changed with the end of the write and the double-tail latch come from `signoff sim` alone, not yet from a whole CI run.
 
 Both planted faults are caught by `signoff run` in CI, each run at every corner on the schematic. With the gate of TN1 on CD the critical charge ratio falls to 0.97 at fs and below 1.3 at four corners; with the SAE tap two stages early the split at SAE was 8.4 mV at ss and below 72 mV at all five. With the double-tail latch, the early tap gives 7.3 mV at ss, 21.9 at sf, 31.4 at tt, 64.7 at ff and 41.0 at fs (read_margin on the patched schematic with `signoff sim`, not yet through the fault check of `signoff run`).
 
