@@ -45,7 +45,7 @@ Every figure below is from a schematic run on this machine (ngspice 45, the kit'
 | Hold SNM mean - 4 sigma, ff, 1.08 V, 100 samples | at least 50 mV | 359.1 mV (mean 387.6, sigma 7.12) | ff | snm, mismatch, schematic |
 | Supply current, alternating write and read at 50 MHz | at most 200 uA | 154.2 uA | tt | power, tt, schematic |
 | Standby leakage | at most 250 nA | 58.4 nA (45.3 before the double-tail latch and the replica row driver) | tt | leakage, tt, schematic |
-| Standby leakage, ff, 105 C (stretch) | at most 2 uA | 4.71 uA, missed | ff | leakage, ff, schematic |
+| Standby leakage, ff, 105 C (stretch) | at most 2 uA | 4.71 uA, missed (before the double-tail latch, not rerun) | ff | leakage, ff, schematic |
 | Read bitline split at SAE (our row) | at least 72 mV | 149.4 mV (tt 324.9) | ss | read_margin, all corners, schematic |
 | Write complete before WWL falls (our row) | at least 0 ns of slack | 4.52 ns (tt 6.32) | ss | read_margin, all corners, schematic |
 | Rise of the low node after a write (our row) | at most 70 mV | 0 mV at every corner | | read_margin, all corners, schematic |
