@@ -127,11 +127,12 @@ review, of the first landing with its waveforms and runs.
        conducting access device. At ss the low node rose 80 mV and qc
        overshot to 1.13 V.
      - serious
-     - WWL falls first and WDEN after it, and the address and data latches
-       stay closed until WDEN has fallen.
-     - ``read_margin`` row ``write_end_rise`` at every corner; the pattern
-       changes A, D and WE exactly at the hold limit
-       (``tests/test_sequence.py``).
+     - WDEN falls after a replica WWL, and the address and data latches
+       stay closed until WDEN has fallen, so WWL falls first and WDEN after
+       it while the latches still hold.
+     - ``read_margin`` (row ``write_end_rise``, every corner), with WE and D
+       changing at the hold limit; ``pattern``, whose pins change at the
+       hold limit (``tests/test_sequence.py``).
    * - 14
      - The drawn cell. The MIM's plates load qc and nqc differently, so a
        strike on nq of a stored one differs from the strike on q.
@@ -154,11 +155,13 @@ review, of the first landing with its waveforms and runs.
      - ``leakage`` prints the current of each block (``standby_*_na``); the
        three attempts are in ``doc/leakage.rst``. The row stays unmet.
    * - 17
-     - Read access at ss, 2.84 ns against the 3 ns stretch row.
+     - Read access at ss, 2.84 ns against the 3 ns stretch row, because the
+       StrongARM's tail was weakened for its offset.
      - moderate (stretch row)
-     - A faster sense path with the offset sigma kept within 8 mV.
-     - ``read_access_fast`` on the extracted column at every corner, and
-       ``sa_offset``.
+     - A double-tail latch in place of the StrongARM, whose offset no
+       longer rests on a weak tail.
+     - ``read_margin`` (figure ``clk_to_q_ns``, every corner),
+       ``sa_offset_sigma``, ``read_access_fast`` in ``pattern``.
    * - 18
      - The first read after standby, if the read bitlines float.
      - serious (if that lever is used)
