@@ -237,3 +237,16 @@ Slow read
   9.7 mV. A second stage powered through PMOS devices gated by di_set and
   di_reset changed its decision several times within a sweep, because its
   supply node kept the last cycle's charge, so it was dropped.
+
+Read split thin on the drawn cell
+---------------------------------
+
+- Seen: with the drawn cell and the double-tail latch, the split at SAE was
+  79.0 mV at ss against the 72 mV row (``signoff sim signoff/jacora.toml
+  read_margin --corner ss``).
+- Cause: the drawn RWL carries about 1.85 fF of wiring a cell against the
+  0.75 fF estimate, so RWL rises later while the replica chain fires SAE at
+  the same time. The split grows about 1.2 mV/ps at SAE there.
+- Fix: the replica chain stages are 0.2 um long instead of 0.18 um. The
+  split is 115.4 mV at ss, CLK to Q 1.86 ns, and the early-tap fault still
+  gives 55.3 mV at ff, its closest corner.
