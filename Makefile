@@ -81,7 +81,7 @@ crossings: all
 	    samples=0; [ $$bench = sa_offset ] && samples=30; \
 	    log=build/crossings/$$bench.$$corner.log; \
 	    signoff sim crossings/jacora_crossings.toml $$bench --corner $$corner --samples $$samples \
-	      > $$log 2>&1 || { echo "$$bench at $$corner did not run, see $$log"; status=1; }; \
+	      > $$log 2>&1 || { echo "$$bench at $$corner failed or missed a row, see $$log"; status=1; }; \
 	    grep -E "^($$bench $$corner:|row )" $$log; \
 	  done; \
 	done; \
