@@ -4,152 +4,163 @@ K {}
 V {}
 S {}
 E {}
-T {FIRST STAGE} 0 -260 0 0 0.4 0.4 {}
-T {di_set falls faster when RBL is above RBLB} 0 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTAIL w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {STRONGARM} 0 -260 0 0 0.4 0.4 {}
+T {set_b falls when RBL is above RBLB} 0 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTAIL w=1.2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 20 600 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 630 0 1 {name=l4 lab=VSS}
-T {moderate: integration time for gain, then the latch takes over} -80 640 0 0 0.2 0.2 {}
+T {strong enough for 2.3 ns CLK to Q at ss} -80 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MIN1 w=8u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 420 0 1 {name=l5 lab=di_set}
+C {lab_pin.sym} 20 420 0 1 {name=l5 lab=mid_set}
 C {lab_pin.sym} -20 450 0 0 {name=l6 lab=RBL}
 C {lab_pin.sym} 20 450 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 480 0 1 {name=l8 lab=tail}
-T {area: the pair's offset reaches the input in full} -80 490 0 0 0.2 0.2 {}
+T {area for offset, no more gate load on RBL} -80 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MIN2 w=8u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 420 0 1 {name=l9 lab=di_reset}
+C {lab_pin.sym} 320 420 0 1 {name=l9 lab=mid_reset}
 C {lab_pin.sym} 280 450 0 0 {name=l10 lab=RBLB}
 C {lab_pin.sym} 320 450 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 320 480 0 1 {name=l12 lab=tail}
 T {mirror of MIN1} 220 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPC1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} -20 300 0 0 {name=l14 lab=SAE}
-C {lab_pin.sym} 20 300 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 20 330 0 1 {name=l16 lab=di_set}
-T {charges di_set in the low phase} -80 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MPC2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 280 300 0 0 {name=l18 lab=SAE}
-C {lab_pin.sym} 320 300 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 320 330 0 1 {name=l20 lab=di_reset}
-T {mirror of MPC1} 220 340 0 0 0.2 0.2 {}
-T {SECOND STAGE} 600 -260 0 0 0.4 0.4 {}
-T {set rises when di_set falls first, and both outputs are low in the low phase} 600 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MPI w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 580 -150 0 0 {name=l22 lab=SAE}
-C {lab_pin.sym} 620 -150 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 620 -120 0 1 {name=l24 lab=sae_b}
-T {local SAE_b, one gate behind the first stage} 520 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNI w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=sae_b}
-C {lab_pin.sym} 580 0 0 0 {name=l26 lab=SAE}
-C {lab_pin.sym} 620 0 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 620 30 0 1 {name=l28 lab=VSS}
-T {half of MPI} 520 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MT2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -180 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 880 -150 0 0 {name=l54 lab=sae_b}
-C {lab_pin.sym} 920 -150 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 920 -120 0 1 {name=l56 lab=top}
-T {feeds the latch; fights MR1 and MR2 until di falls} 820 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=MLP1 w=2u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 120 0 1 {name=l29 lab=top}
-C {lab_pin.sym} 580 150 0 0 {name=l30 lab=reset}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNL1 w=12u l=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l13 lab=set_b}
+C {lab_pin.sym} -20 300 0 0 {name=l14 lab=reset_b}
+C {lab_pin.sym} 20 300 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 330 0 1 {name=l16 lab=mid_set}
+T {area: the pair counts 1.8x in the offset} -80 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MNL2 w=12u l=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 270 0 1 {name=l17 lab=reset_b}
+C {lab_pin.sym} 280 300 0 0 {name=l18 lab=set_b}
+C {lab_pin.sym} 320 300 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 320 330 0 1 {name=l20 lab=mid_reset}
+T {mirror of MNL1} 220 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MPL1 w=4u l=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 120 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} -20 150 0 0 {name=l22 lab=reset_b}
+C {lab_pin.sym} 20 150 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 20 180 0 1 {name=l24 lab=set_b}
+T {area: its share of the offset doubles at ff} -80 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=MPL2 w=4u l=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 120 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 280 150 0 0 {name=l26 lab=set_b}
+C {lab_pin.sym} 320 150 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 320 180 0 1 {name=l28 lab=reset_b}
+T {mirror of MPL1} 220 190 0 0 0.2 0.2 {}
+T {RESET} 600 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=MRS1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 120 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 580 150 0 0 {name=l30 lab=SAE}
 C {lab_pin.sym} 620 150 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 620 180 0 1 {name=l32 lab=set}
-T {strong: sharp decision once released} 520 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 150 0 0 {name=MLP2 w=2u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 120 0 1 {name=l33 lab=top}
-C {lab_pin.sym} 880 150 0 0 {name=l34 lab=set}
+C {lab_pin.sym} 620 180 0 1 {name=l32 lab=set_b}
+T {resets the output in the 1 ns low phase} 520 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 150 0 0 {name=MRS2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 120 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 880 150 0 0 {name=l34 lab=SAE}
 C {lab_pin.sym} 920 150 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 920 180 0 1 {name=l36 lab=reset}
-T {mirror of MLP1} 820 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLN1 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l37 lab=set}
-C {lab_pin.sym} 580 300 0 0 {name=l38 lab=reset}
-C {lab_pin.sym} 620 300 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 620 330 0 1 {name=l40 lab=VSS}
-T {holds the losing output low} 520 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLN2 w=1u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=l41 lab=reset}
-C {lab_pin.sym} 880 300 0 0 {name=l42 lab=set}
-C {lab_pin.sym} 920 300 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 920 330 0 1 {name=l44 lab=VSS}
-T {mirror of MLN1} 820 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=MR1 w=2u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 420 0 1 {name=l45 lab=set}
-C {lab_pin.sym} 580 450 0 0 {name=l46 lab=di_set}
-C {lab_pin.sym} 620 450 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 620 480 0 1 {name=l48 lab=VSS}
-T {holds set low until di_set falls; area for offset} 520 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=MR2 w=2u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 420 0 1 {name=l49 lab=reset}
-C {lab_pin.sym} 880 450 0 0 {name=l50 lab=di_reset}
-C {lab_pin.sym} 920 450 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 920 480 0 1 {name=l52 lab=VSS}
-T {mirror of MR1} 820 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 180 0 1 {name=l36 lab=reset_b}
+T {mirror of MRS1} 820 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MRM1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 580 300 0 0 {name=l38 lab=SAE}
+C {lab_pin.sym} 620 300 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 620 330 0 1 {name=l40 lab=mid_set}
+T {clears the last decision from mid_set} 520 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MRM2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 880 300 0 0 {name=l42 lab=SAE}
+C {lab_pin.sym} 920 300 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 920 330 0 1 {name=l44 lab=mid_reset}
+T {mirror of MRM1} 820 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 450 0 0 {name=MEQ w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 420 0 1 {name=l129 lab=set_b}
+C {lab_pin.sym} 580 450 0 0 {name=l130 lab=SAE}
+C {lab_pin.sym} 620 450 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 620 480 0 1 {name=l132 lab=reset_b}
+T {equalizes the outputs in reset. Without it the last decision left 27 mV of hysteresis at ff} 520 490 0 0 0.2 0.2 {}
 T {SR LATCH} 1200 -260 0 0 0.4 0.4 {}
-T {NOR latch, set and reset are high only while SAE is} 1200 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MPS1 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {the inverters give set_b and reset_b a load that the latch state does not change} 1200 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MPIS w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -180 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 1180 -150 0 0 {name=l46 lab=set_b}
+C {lab_pin.sym} 1220 -150 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 1220 -120 0 1 {name=l48 lab=set}
+T {low trip, clear of the common-mode dip} 1120 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNIS w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l49 lab=set}
+C {lab_pin.sym} 1180 0 0 0 {name=l50 lab=set_b}
+C {lab_pin.sym} 1220 0 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1220 30 0 1 {name=l52 lab=VSS}
+T {fast set edge} 1120 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -150 0 0 {name=MPIR w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -180 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 1480 -150 0 0 {name=l54 lab=reset_b}
+C {lab_pin.sym} 1520 -150 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 1520 -120 0 1 {name=l56 lab=reset}
+T {mirror of MPIS} 1420 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNIR w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l57 lab=reset}
+C {lab_pin.sym} 1480 0 0 0 {name=l58 lab=reset_b}
+C {lab_pin.sym} 1520 0 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1520 30 0 1 {name=l60 lab=VSS}
+T {mirror of MNIS} 1420 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MPS1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 120 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1180 150 0 0 {name=l62 lab=reset}
 C {lab_pin.sym} 1220 150 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1220 180 0 1 {name=l64 lab=stack_set}
-T {series pair, 2x the NMOS} 1120 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPS2 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {series pair, 2.5x the NMOS} 1120 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPS2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l65 lab=stack_set}
 C {lab_pin.sym} 1180 300 0 0 {name=l66 lab=latch_b}
 C {lab_pin.sym} 1220 300 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1220 330 0 1 {name=l68 lab=latch}
 T {same as MPS1} 1120 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=MNS1 w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=MNS1 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 420 0 1 {name=l69 lab=latch}
 C {lab_pin.sym} 1180 450 0 0 {name=l70 lab=reset}
 C {lab_pin.sym} 1220 450 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1220 480 0 1 {name=l72 lab=VSS}
 T {clears latch on a zero} 1120 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNS2 w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNS2 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l73 lab=latch}
 C {lab_pin.sym} 1180 600 0 0 {name=l74 lab=latch_b}
 C {lab_pin.sym} 1220 600 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1220 630 0 1 {name=l76 lab=VSS}
 T {same as MNS1} 1120 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 150 0 0 {name=MPR1 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 150 0 0 {name=MPR1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 120 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 1480 150 0 0 {name=l78 lab=set}
 C {lab_pin.sym} 1520 150 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 1520 180 0 1 {name=l80 lab=stack_reset}
 T {mirror of MPS1} 1420 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MPR2 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MPR2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l81 lab=stack_reset}
 C {lab_pin.sym} 1480 300 0 0 {name=l82 lab=latch}
 C {lab_pin.sym} 1520 300 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 1520 330 0 1 {name=l84 lab=latch_b}
 T {mirror of MPS2} 1420 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=MNR1 w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 450 0 0 {name=MNR1 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 1 {name=l85 lab=latch_b}
 C {lab_pin.sym} 1480 450 0 0 {name=l86 lab=set}
 C {lab_pin.sym} 1520 450 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1520 480 0 1 {name=l88 lab=VSS}
 T {mirror of MNS1} 1420 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MNR2 w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MNR2 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l89 lab=latch_b}
 C {lab_pin.sym} 1480 600 0 0 {name=l90 lab=latch}
 C {lab_pin.sym} 1520 600 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1520 630 0 1 {name=l92 lab=VSS}
 T {mirror of MNS2} 1420 640 0 0 0.2 0.2 {}
 T {OUTPUT BUFFER} 1800 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MPO1 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MPO1 w=1.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 1780 -150 0 0 {name=l94 lab=latch}
 C {lab_pin.sym} 1820 -150 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1820 -120 0 1 {name=l96 lab=q_b}
-T {small load on the latch} 1720 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNO1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sharp q_b edge from the latch} 1720 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNO1 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l97 lab=q_b}
 C {lab_pin.sym} 1780 0 0 0 {name=l98 lab=latch}
 C {lab_pin.sym} 1820 0 0 1 {name=l99 lab=VSS}
@@ -172,30 +183,33 @@ C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=CW1 model=cparasitic C=0.5f spice
 C {lab_pin.sym} 1800 220 0 1 {name=l109 lab=tail}
 C {lab_pin.sym} 1800 280 0 1 {name=l110 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1900 250 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1900 220 0 1 {name=l111 lab=di_set}
+C {lab_pin.sym} 1900 220 0 1 {name=l111 lab=mid_set}
 C {lab_pin.sym} 1900 280 0 1 {name=l112 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 250 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2000 220 0 1 {name=l113 lab=di_reset}
+C {lab_pin.sym} 2000 220 0 1 {name=l113 lab=mid_reset}
 C {lab_pin.sym} 2000 280 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 250 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2100 220 0 1 {name=l115 lab=top}
+C {sg13g2_pr/cap_cpara.sym} 2100 250 0 0 {name=CW4 model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2100 220 0 1 {name=l115 lab=set_b}
 C {lab_pin.sym} 2100 280 0 1 {name=l116 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2200 250 0 0 {name=CW5 model=cparasitic C=0.8f spiceprefix=X}
-C {lab_pin.sym} 2200 220 0 1 {name=l117 lab=set}
+C {lab_pin.sym} 2200 220 0 1 {name=l117 lab=reset_b}
 C {lab_pin.sym} 2200 280 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 250 0 0 {name=CW6 model=cparasitic C=0.8f spiceprefix=X}
-C {lab_pin.sym} 2300 220 0 1 {name=l119 lab=reset}
+C {sg13g2_pr/cap_cpara.sym} 2300 250 0 0 {name=CW6 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2300 220 0 1 {name=l119 lab=set}
 C {lab_pin.sym} 2300 280 0 1 {name=l120 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2400 250 0 0 {name=CW7 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2400 220 0 1 {name=l121 lab=latch}
+C {lab_pin.sym} 2400 220 0 1 {name=l121 lab=reset}
 C {lab_pin.sym} 2400 280 0 1 {name=l122 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2500 250 0 0 {name=CW8 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2500 220 0 1 {name=l123 lab=latch_b}
+C {lab_pin.sym} 2500 220 0 1 {name=l123 lab=latch}
 C {lab_pin.sym} 2500 280 0 1 {name=l124 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2600 250 0 0 {name=CW9 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2600 220 0 1 {name=l125 lab=q_b}
+C {lab_pin.sym} 2600 220 0 1 {name=l125 lab=latch_b}
 C {lab_pin.sym} 2600 280 0 1 {name=l126 lab=VSS}
-T {set and reset run to the SR latch, equal lengths} 1800 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 250 0 0 {name=CW10 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2700 220 0 1 {name=l127 lab=q_b}
+C {lab_pin.sym} 2700 280 0 1 {name=l128 lab=VSS}
+T {set_b and reset_b run to the inverters, equal lengths} 1800 300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=SAE}
 C {iopin.sym} -300 -180 0 1 {name=p2 lab=RBL}
 C {iopin.sym} -300 -160 0 1 {name=p3 lab=RBLB}
