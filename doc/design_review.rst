@@ -158,10 +158,13 @@ review, of the first landing with its waveforms and runs.
      - Read access at ss, 2.84 ns against the 3 ns stretch row, because the
        StrongARM's tail was weakened for its offset.
      - moderate (stretch row)
-     - A double-tail latch in place of the StrongARM, whose offset no
-       longer rests on a weak tail.
+     - A StrongARM with a 1.2u/0.5u tail, larger latch devices, an
+       equalizer between its outputs and a faster SR latch and buffer. A
+       double-tail latch was faster still, but its offset reached 14.8 mV at
+       ff (``doc/failures.rst``).
      - ``read_margin`` (figure ``clk_to_q_ns``, every corner),
-       ``sa_offset_sigma``, ``read_access_fast`` in ``pattern``.
+       ``sa_offset_sigma`` at tt and at the hot crossings
+       (``doc/crossings.rst``), ``read_access_fast`` in ``pattern``.
    * - 18
      - The first read after standby, if the read bitlines float.
      - serious (if that lever is used)

@@ -250,3 +250,47 @@ Read split thin on the drawn cell
 - Fix: the replica chain stages are 0.2 um long instead of 0.18 um. The
   split is 115.4 mV at ss, CLK to Q 1.86 ns, and the early-tap fault still
   gives 55.3 mV at ff, its closest corner.
+
+Double-tail latch offset hot
+----------------------------
+
+- Seen: the double-tail latch met the offset budget at tt (6.76 mV over 30
+  samples) but gave 10.4 mV at ff, 1.08 V, 105 C and 14.8 mV at ff, 1.32 V,
+  105 C in the crossings (``signoff sim crossings/jacora_crossings.toml
+  sa_offset --corner ff_low --samples 30``, and ``ff_wcs``). A 16u/1u input
+  pair stopped the offset sweep from resolving, and a 1u/1u tail gave
+  11.9 mV at ff_low.
+- Cause: hot and fast, the first stage integrates for less time, so its gain
+  no longer hides the second stage's mismatch.
+- Fix: back to a StrongARM, which the specification names, with a stronger
+  tail and larger devices (next three notes).
+
+StrongARM offset hot
+--------------------
+
+- Seen: a StrongARM with a 1u/0.5u tail, 3u/0.6u latch NMOS and 2u/0.2u
+  latch PMOS gave 8.04 mV at tt; with faster inverters after it, 6.51 mV at
+  tt but 8.69 mV at ff, 1.32 V, 105 C.
+- Cause: shifting each device's gate by 20 mV showed the cross-coupled NMOS
+  pair counting 1.6 times in the offset at tt, the input pair once and the
+  PMOS pair 0.5 times, rising to about once at ff.
+- Fix: latch NMOS 12u/0.6u and latch PMOS 4u/0.4u, a 1.2u/0.5u tail.
+
+StrongARM hysteresis
+--------------------
+
+- Seen: 27 mV of hysteresis at ff in a nominal run, and 19 to 39 mV over
+  the samples.
+- Cause: the last decision left set_b and reset_b 10 mV apart at the next
+  SAE edge.
+- Fix: a 0.5u PMOS equalizer joins set_b and reset_b while SAE is low. The
+  hysteresis is within the bench's 1.1 mV half step at every corner tried.
+
+Slow output edge
+----------------
+
+- Seen: CLK to Q 2.27 ns at ss, 320 ps of it from set_b to set through a
+  weak 0.3u/0.6u inverter.
+- Fix: 1u/1.5u inverters with their trip point kept low, a wider NOR latch
+  and a 1.6u/0.8u first buffer stage. CLK to Q is 2.135 ns at ss and
+  1.912 ns at sf (``read_margin``, drawn cell).
