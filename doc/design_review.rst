@@ -178,8 +178,10 @@ review, of the first landing with its waveforms and runs.
      - serious
      - The slip is planted in the layout script, and the fault rebuilds the
        GDS.
-     - Fault ``tg_gate_cd``, caught by ``qcrit_ratio`` at every corner on the
-       extracted cell.
+     - Fault ``tg_gate_cd`` on the extracted cell, caught by
+       ``qcrit_ratio`` (0.98 at fs). It fails four of the five corners. At
+       sf the fast PMOS alone still carries q to the capacitor and the
+       ratio stays at 1.74.
    * - 20
      - The lone bitcell in its own configuration, with ties only in a tie
        column, fails LU.b and leaves its N-well on no net.

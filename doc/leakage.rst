@@ -192,3 +192,42 @@ the output buffer, the SR latch and the long tail), the write drivers' own
 devices (415 nA), the row drivers' RWL pull-ups and CDB pull-downs, and the
 array (706 nA from VDD and 319 nA through the bitlines). The 2 uA stretch row
 cannot be met by the row driver, decoder and precharge alone.
+
+With the drawn cell and the present periphery
+---------------------------------------------
+
+The attempts above ran on the schematic cell with the first StrongARM. Since
+then the cell is drawn, the write ends on a replica WWL, and the sense
+amplifier is a StrongARM with a stronger tail and larger latch devices for
+its read speed and its offset when hot. CI on this state (``signoff run
+signoff/jacora.toml``, extracted cell, schematic periphery) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt (nA)
+     - ff, 105 C (nA)
+   * - control
+     - 10.4
+     - 1033.5
+   * - decoder
+     - 8.6
+     - 570.9
+   * - columns
+     - 25.5
+     - 2771.9
+   * - array
+     - 7.3
+     - 702.1
+   * - total
+     - 51.8
+     - 5078.3
+
+The columns grew by about 700 nA at ff with the new sense amplifier. Its
+larger NMOS devices leak more on this kit, where a longer NMOS channel does
+not reduce the off current. The stretch row stays unmet. The control's kit
+latches, the array's own latches and the read stacks that the precharge
+feeds draw about 2.0 uA at ff together (726, 706 and 550 nA in the breakdown
+above), the whole of the stretch row, so it cannot be met without new input
+latches, a new bitcell and bitlines that float in standby.
