@@ -2,9 +2,9 @@
 
 Jacora is a soft-error-hardened 16-word by 16-bit configuration SRAM macro on IHP SG13G2 (sg13_lv devices, 1.2 V, 1.08 to 1.32 V, -40 to 105 C). It holds the setpoints and thresholds of a PMIC, where one upset bit moves a rail. Every bit is a 14T cell whose latch reaches a cap_cmim between qc and nqc through two transmission gates. A strike on a storage node must also charge the capacitor before the cell flips, so the cell's critical charge is well above that of the same latch with its gates held open.
 
-The gates conduct in standby and open for a write. The write drivers flip the latch with the capacitor cut off, the replica chain then reconnects the capacitor while WWL is still high, and the drivers rewrite the cell with the capacitor attached. Reads use a separate two-transistor stack on each storage node and a double-tail latch sense amplifier per column, so a read never disturbs the latch. A write ends with WWL first, then the write drivers let go, and only then do the address and data latches pass the next cycle's inputs.
+The gates conduct in standby and open for a write. The write drivers flip the latch with the capacitor cut off, the replica chain then reconnects the capacitor while WWL is still high, and the drivers rewrite the cell with the capacitor attached. Reads use a separate two-transistor stack on each storage node and a StrongARM sense amplifier per column, so a read never disturbs the latch. A write ends with WWL first, then the write drivers let go, and only then do the address and data latches pass the next cycle's inputs.
 
-This is a first cut at transistor level. The leaf cells are schematics, the array and periphery are SPICE, and nothing is drawn yet.
+The bitcell is drawn with its 3.0 um MIM above it, and one KLayout script tiles it into the 16 by 16 array. Both pass the kit's DRC and LVS in their own configurations, and every bench simulates the extracted cell. The periphery (control, decoder, columns) is still schematic and SPICE.
 
 ## Block diagram
 
@@ -32,39 +32,64 @@ The March C- controller (jacora_bist) that sits in front of jacora_control in te
 
 ## Results
 
-Every figure below is from a schematic run on this machine (ngspice 45, the kit's PSP models): `signoff sim signoff/jacora.toml BENCH` while designing, and the same benches in `signoff run signoff/jacora.toml` in CI, which gave the same values. Nothing is extracted yet, so rows that the specification gives on the extracted cell, word or column are met only on the schematic, and the model does not exist yet.
+Every figure below comes from the CI run of this landing (`signoff run` on each configuration in `signoff/`, ngspice 45 with the kit's PSP models), unless its run says otherwise. "Extracted" means the bitcell or the array simulated from its drawn GDS, with capacitance extracted by signoff. The periphery in the macro's benches is always schematic, which is why signoff prints those rows as met on the schematic.
 
 | Row | Limit | Figure | Worst corner | Run |
 |---|---|---|---|---|
-| Critical charge ratio | at least 1.3 | 2.22 (tt 2.64, range 2.22 to 3.81) | fs | qcrit, all corners, schematic |
-| Critical charge, gates conducting / held open | | 33.3 fC / 12.6 fC | tt | qcrit, tt, schematic |
-| Pattern bit errors | 0 | 0 at ss after the write-end and sense amplifier changes, 0 at every corner before them | | pattern, ss (others not rerun), schematic |
-| Read access, CLK to Q | at most 6 ns (stretch 3 ns) | 1.92 ns at ss, 2.84 ns before the double-tail latch | ss | pattern, ss (others not rerun), schematic |
-| Hold SNM | at least 140 mV | 425.7 mV (tt 485.9) | sf | snm, all corners, schematic |
-| Hold SNM mean - 4 sigma, ss, 1.08 V, 100 samples | at least 50 mV | 451.8 mV (mean 478.4, sigma 6.65) | ss | snm, mismatch, schematic |
-| Hold SNM mean - 4 sigma, ff, 1.08 V, 100 samples | at least 50 mV | 359.1 mV (mean 387.6, sigma 7.12) | ff | snm, mismatch, schematic |
-| Supply current, alternating write and read at 50 MHz | at most 200 uA | 154.2 uA | tt | power, tt, schematic |
-| Standby leakage | at most 250 nA | 58.4 nA (45.3 before the double-tail latch and the replica row driver) | tt | leakage, tt, schematic |
-| Standby leakage, ff, 105 C (stretch) | at most 2 uA | 4.71 uA, missed (before the double-tail latch, not rerun) | ff | leakage, ff, schematic |
-| Read bitline split at SAE (our row) | at least 72 mV | 149.4 mV (tt 324.9) | ss | read_margin, all corners, schematic |
-| Write complete before WWL falls (our row) | at least 0 ns of slack | 4.52 ns (tt 6.32) | ss | read_margin, all corners, schematic |
-| Rise of the low node after a write (our row) | at most 70 mV | 0 mV at every corner | | read_margin, all corners, schematic |
-| CLK to Q in the one-column bench (figure) | | 1.83 ns (tt 1.21, sf 1.54, ff 0.92, fs 0.94) | ss | read_margin, all corners, schematic |
-| Sense amplifier offset sigma, 30 samples (our row) | at most 8 mV | 6.76 mV | tt | sa_offset, mismatch, schematic |
+| Critical charge ratio, strike on q of a stored zero | at least 1.3 | 1.702 (tt 1.846, ss 1.845, ff 2.000, sf 2.303) | fs | qcrit, every corner, extracted cell |
+| Critical charge ratio, strike on nq of a stored one (our row) | at least 1.3 | 1.717 (tt 1.857, ss 1.858, ff 2.009, sf 2.289) | fs | qcrit_nq, every corner, extracted cell |
+| Critical charge, gates conducting / held open | | 27.5 fC / 14.8 fC | tt | qcrit, tt, extracted cell |
+| Pattern bit errors | 0 | 0 at every corner | | pattern, every corner, extracted word 15 and column 15 |
+| Read access, CLK to Q | at most 6 ns (stretch 3 ns) | 2.288 ns (tt 1.528, sf 2.016, ff 1.259, fs 1.196) | ss | pattern, every corner, extracted word and column |
+| Hold SNM | at least 140 mV | 425.7 mV (tt 485.9) | sf | snm, every corner, extracted cell |
+| Hold SNM mean - 4 sigma, ss, 1.08 V, 100 samples | at least 50 mV | 452.8 mV (mean 479.7, sigma 6.73) | ss | snm, mismatch, schematic cell |
+| Hold SNM mean - 4 sigma, ff, 1.08 V, 100 samples | at least 50 mV | 361.4 mV (mean 389.1, sigma 6.91) | ff | snm, mismatch, schematic cell |
+| Supply current, alternating write and read at 50 MHz | at most 200 uA | 191.8 uA | tt | power, tt, 256 extracted cells |
+| Standby leakage | at most 250 nA | 51.8 nA | tt | leakage, tt, 256 extracted cells |
+| Standby leakage, ff, 105 C (stretch) | at most 2 uA | 5.08 uA, missed | ff | leakage, ff, 256 extracted cells |
+| Read bitline split at SAE (our row) | at least 72 mV | 116.8 mV (tt 325.1) | ss | read_margin, every corner, extracted cell |
+| Write complete before WWL falls (our row) | at least 0 ns of slack | 4.85 ns (tt 6.45) | ss | read_margin, every corner, extracted cell |
+| Rise of the low node after a write (our row) | at most 70 mV | 6.6 mV (tt 4.4) | ff | read_margin, every corner, extracted cell |
+| Sense amplifier offset sigma, 30 samples (our row) | at most 8 mV | 5.42 mV | tt | sa_offset, mismatch, schematic |
+| Write with the capacitor attached (our row) | at most 6 ns | 4.40 ns | ss | bitcell_write, every corner, extracted cell (signoff/bitcell.toml) |
+| Written difference held after WWL falls (our row) | at least 1 V | 1.079 V | ss | bitcell_write, every corner, extracted cell |
+| RWL to a 100 mV drop on the read bitline, farthest cell (our row) | at most 300 ps | 115.4 ps | ss | array_read, every corner, extracted array (signoff/array.toml) |
+| Read bitline split 0.3 ns after the RWL driver switches, farthest cell (our row) | at least 120 mV | 280.0 mV | ss | array_read, every corner, extracted array |
 
-The figures of read_margin, sa_offset, power, leakage at tt and the pattern at ss that changed with the end of the write and the double-tail latch come from `signoff sim` alone, not yet from a whole CI run.
+The hold SNM mismatch rows stay on the schematic cell, as the specification gives them. The mismatch samples of the kit's devices need the schematic, and the extraction adds only capacitance, which does not move a DC transfer curve.
 
-Both planted faults are caught by `signoff run` in CI, each run at every corner on the schematic. With the gate of TN1 on CD the critical charge ratio falls to 0.97 at fs and below 1.3 at four corners; with the SAE tap two stages early the split at SAE was 8.4 mV at ss and below 72 mV at all five. With the double-tail latch, the early tap gives 7.3 mV at ss, 21.9 at sf, 31.4 at tt, 64.7 at ff and 41.0 at fs (read_margin on the patched schematic with `signoff sim`, not yet through the fault check of `signoff run`).
+The strike on q is the worse polarity at every corner but sf, where the strike on nq is 0.6 % lower. At fs, the worst corner, the q strike gives 1.702 and the nq strike 1.717, so the cell's figure is 1.702.
 
-The stretch leakage row is missed by more than a factor of two. Leakage grows about 100 times from tt to ff at 105 C here, against the 25 to 45 times that the plan assumed.
+Both planted circuit faults and the layout fault are caught in CI:
+
+- `tg_gate_cd` (TN1's gate contacted to CD in the layout script, GDS rebuilt): qcrit_ratio falls to 0.977 at fs, 1.068 at tt, 1.087 at ss and 1.140 at ff. At sf the fast PMOS alone carries q to the capacitor and the ratio stays at 1.742, so the fault fails four of the five corners.
+- `sae_tap_early` (SAE tapped two replica stages early): the split at SAE falls to 0.12 mV at ss and stays below 72 mV at all five corners, 56.8 mV at most (ff).
+- `mim_edge` (the MIM moved to within the MIM space of the tile edge): DRC of the array fails on MIM.b.
+
+The runs at the crossings of the ranges (fast and hot at 1.08 V, slow and cold against the smallest passives, fast and hot against the largest passives, slow and cold at 1.32 V) are in `doc/crossings.rst`. Every row is met there. The lowest critical charge ratio of all, 1.691, is at ss with 1.08 V, -40 C and bcs passives.
+
+The stretch leakage row is missed by 2.5 times. `doc/leakage.rst` gives the breakdown by block and the three attempts. The control's kit latches, the array's latches and the read stacks fed by the precharge alone draw about 2 uA at ff, so the row is out of reach without new input latches, a new bitcell and floating bitlines in standby.
+
+## Layout
+
+| Block | Size | Area |
+|---|---|---|
+| jacora_bitcell | 6.4 by 4.5 um pitch | 28.8 um2 a cell (32.5 um2 as signoff measures the drawn outline, with the shared ties and the N-well overhang) |
+| jacora_array | 104.0 by 72.24 um with the rail straps | 7525 um2 |
+
+The q side of the cell is drawn once and mirrored about the centre line. Rails and ties are on Metal1 at the cell's edges, row lines on Metal2 and bitlines on Metal3. Metal5 is the nqc plate, and TopMetal1 comes down from the top plate (qc) to a Metal5 island beside it. Odd rows and columns of the array are mirrored. `doc/bitcell_layout.png` and `doc/array_corner.png` are drawn from the GDS by `make plots` (`layout/plot_layout.py`).
+
+The extracted cell carries its share of every line. On the extracted array each line is within 10 % of sixteen times the cell's share (WWL 39.7 against 36.1 fF, RWL 29.0 against 29.7, CD 22.5 against 21.9, CDB 38.2 against 38.5, WBL 18.6 against 18.6, RBL 15.3 against 14.8 fF), so the pattern, power and leakage benches carry the array's loads through the extracted cells, and the array's estimated wire loads are gone.
+
+Our own LU.b and wide-metal space scripts (`jacora/rules.py`) find no violation on the drawn array, and the farthest part of an N+ area is 3.07 um from a substrate tie. signoff accepts a command bench only when it reads a netlist, so the two rules run in `make test` (`tests/test_drawn_rules.py`) and not as rows of `signoff/array.toml`. `signoff/pending` says so.
 
 ## Open items
 
-Not built yet: the drawn bitcell and array with their DRC, LVS and extraction, the model, the March C- controller with its bench and flow, the layout and logic faults, the datasheet, and the runs at the crossings of the ranges outside the five corners. `signoff/pending` lists each with its reason, and the rows that wait for them.
+Not built yet: the model, the March C- controller with its bench and flow, the logic fault and the datasheet. `signoff/pending` lists each with its reason, and the rows that wait for them.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine. It judges every figure against the specification's limits in `signoff/jacora.limits.toml`, a locked copy that the project does not edit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on this machine. It judges every figure against the specification's limits in `signoff/jacora.limits.toml`, a locked copy that the project does not edit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. This landing ends SIGNOFF PASS on `signoff/array.toml` and `signoff/bitcell.toml`, and SIGNOFF OPEN on `signoff/jacora.toml`, whose open rows wait for the model, the controller and its flow.
 
 On a fresh machine, two commands do all the set-up:
 
@@ -73,36 +98,42 @@ make signoff     # builds everything and runs signoff run on each configuration 
 make test        # builds everything and runs the tests of the project's own measurements
 ```
 
-The whole of CI took 16.6 minutes on 8 cores (108 CPU minutes) on this machine.
+The whole of CI took 28.2 minutes on 8 cores on this machine, from a clean clone with an empty HOME.
 
-`.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib and pytest from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. Every package that the project imports was served by PyPI.
+`.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib, pytest and klayout from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. Every package that the project imports was served by PyPI. ngspice, xschem, KLayout, Magic, netgen and signoff come with the machine.
+
+`make crossings` runs each block's shortest bench at the crossings of the ranges from `crossings/jacora_crossings.toml`, outside CI, in about 30 minutes on one core.
 
 ## CPU time at tt
 
-One thread a run, on this machine.
+One thread a run. The figures are wall times of the CI run, with other benches sharing the 8 cores.
 
-| Bench | What | Budget | CPU time at tt |
+| Bench | What | Budget | Time at tt |
 |---|---|---|---|
-| qcrit | command, two bisections | 1 min | 16 s |
-| snm | deck, both transfer curves | 5 s a sample | 3.4 s |
-| pattern | deck, 68 cycles, word 15 and column 15 real | 12 min | 15.4 min |
-| power | deck, full array, 12 cycles | 6 min | 5.8 min |
-| leakage | deck, full array, stopped clock | 2 min | 10.5 min (ff 5.2 min) |
-| read_margin | deck, one column | 1 min | 29 s |
-| sa_offset | deck, one sense amplifier, 102 decisions | | 8.4 s a sample |
+| qcrit, qcrit_nq | command, two bisections each | 1 min | 26 s, 30 s |
+| snm | deck, both transfer curves | 5 s a sample | about 1 s a sample |
+| pattern | deck, 68 cycles, word 15 and column 15 real | 12 min | 22.3 min (21.4 to 23.6 over the corners) |
+| power | deck, full array, 12 cycles | 6 min | 9.3 min |
+| leakage | deck, full array, stopped clock, 100 us | 2 min | 34 s (ff 42 s) |
+| read_margin | deck, one column | 1 min | 48 s |
+| sa_offset | deck, one sense amplifier, 102 decisions | | 14 s a sample |
+| bitcell_write | deck, one extracted cell | | 3 s |
+| array_read | deck, extracted array | | 71 s |
 
-The pattern and the leakage are over the plan's budget. The pattern and power transients start from their `.ic` states with `uic`, since the operating point of the whole macro took about 10 minutes; the leakage keeps its operating point, because its window must see settled cells.
+The pattern and power are over the plan's budget. The pattern and power transients start from their `.ic` states with `uic`, since the operating point of the whole macro took about 10 minutes. The leakage deck starts the same way and runs 100 us, so that the idle stacks settle before its window (50 to 90 us); at tt it read 45.30 nA, as the operating point did, in seconds instead of 5 to 10 minutes.
 
 ## Layout of the project
 
 | Path | What |
 |---|---|
 | `xschem/` | leaf cells with their symbols, the reason for each size beside the device |
-| `spice/` | the levels above the leaf cells; `gen_netlists.py` types out the array levels |
+| `spice/` | the levels above the leaf cells; `gen_netlists.py` types out the array and macro levels |
+| `layout/` | the KLayout script that draws the bitcell and tiles the array, and the plot script |
 | `benches/` | ngspice decks |
-| `jacora/` | post scripts, the qcrit command bench, the load-cell script and the pattern sequences |
+| `jacora/` | post scripts, the qcrit command bench, the load-cell script, the pattern sequences and our LU.b and wide-metal script |
 | `tests/` | pytest tests of every measurement, their cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the design failures |
+| `signoff/` | the sign-off configurations (`jacora.toml`, `bitcell.toml`, `array.toml`), the locked limits and the pending list |
+| `crossings/` | the configuration of the runs at the crossings, outside CI |
+| `doc/` | the design review, the design failures, the crossings, the standby leakage and the layout plots |
 
-Netlists, the load cell and the stimulus files are built into `build/` by `make all` and never committed.
+Netlists, GDS, extractions, the load cell and the stimulus files are built into `build/` by `make all` and never committed.
