@@ -294,3 +294,27 @@ Slow output edge
 - Fix: 1u/1.5u inverters with their trip point kept low, a wider NOR latch
   and a 1.6u/0.8u first buffer stage. CLK to Q is 2.135 ns at ss and
   1.912 ns at sf (``read_margin``, drawn cell).
+
+Leakage operating point
+-----------------------
+
+- Seen: the leakage deck spent 5 to 10 minutes at tt in dynamic gmin
+  stepping before its 200 ns transient. ngspice's transient operating point
+  (``optran 0 0 0 100n 100u 0``) stopped with ``timestep too small``.
+- Cause: the operating point of the whole macro does not converge by
+  Newton's method from zero, and a transient started with ``uic`` needs tens
+  of microseconds before the stacks of idle devices reach their leakage
+  balance.
+- Fix: the deck starts with ``uic`` from the cells' ``.ic`` and runs 100 us
+  with steps of up to 2 us, and the window is 50 to 90 us. At tt it reads
+  45.30 nA, as the operating point did, in 35 s.
+
+A few millivolts read as a missing prefix
+-----------------------------------------
+
+- Seen: signoff would not judge ``write_end_rise_mv`` at 1.878 against its
+  70 mV limit, because so small a value looked like a figure printed
+  without its unit's prefix.
+- Fix: the read_margin bench lists ``write_end_rise_mv`` under
+  ``as_printed``. The post script prints it in mV, and its tests check a
+  known rise in mV.
