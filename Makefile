@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := jacora_bitcell jacora_row_driver jacora_precharge jacora_write_driver \
           jacora_sense_amp jacora_replica_chain
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BUILT_SPICE := build/spice/jacora_bitcell_load.spice \
+BUILT_SPICE := build/spice/jacora_bitcell_load.spice build/spice/jacora_bist.spice \
                $(foreach sequence,pattern power standby array_read,build/spice/$(sequence)_stimulus.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -59,6 +59,21 @@ build/spice/jacora_bitcell_load.spice: build/extracted/jacora_bitcell.spice jaco
 
 build/spice/%_stimulus.inc: jacora/sequence.py | venv
 	$(PYTHON) -m jacora.sequence $* $@
+
+# CONTROLLER NETLIST
+# The pattern deck runs the synthesised controller in kit cells at transistor
+# level. The clock inverters of the falling-edge registers are merged into one.
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+build/rtl/jacora_bist.json: rtl/jacora_bist.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -p "read_liberty -lib $(KIT_LIB); read_verilog -sv $<; \
+	  synth -flatten -top jacora_bist; dfflibmap -liberty $(KIT_LIB); abc -liberty $(KIT_LIB); \
+	  opt_merge -share_all; hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  opt_clean -purge; write_json $@; write_verilog -noattr $(@D)/jacora_bist.v; stat -liberty $(KIT_LIB)"
+
+build/spice/jacora_bist.spice: build/rtl/jacora_bist.json jacora/gatelevel.py | venv
+	$(PYTHON) -m jacora.gatelevel $< jacora_bist $@
 
 # LAYOUT PLOTS
 # The corner window assumes the array's lower left corner at the origin.

@@ -7,8 +7,10 @@ BITS = 16
 PERIOD = 20e-9
 FIRST_RISE = 20e-9
 RUN_TAIL = 1e-9
-SETUP = 1e-9
+SETUP = 1e-9                # at the macro's pins
 HOLD = 0.5e-9
+USER_SETUP = 1.5e-9         # at the controller's user pins, the macro's setup and the mux
+USER_HOLD = 0.5e-9
 SOURCE_EDGE = 0.1e-9
 CHECKERBOARD = 0xAAAA
 
