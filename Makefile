@@ -6,10 +6,10 @@ LEAVES := jacora_bitcell jacora_row_driver jacora_precharge jacora_write_driver 
           jacora_sense_amp jacora_replica_chain
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BUILT_SPICE := build/spice/jacora_bitcell_load.spice build/spice/jacora_bist.spice \
-               $(foreach sequence,pattern power standby array_read,build/spice/$(sequence)_stimulus.inc)
+               $(foreach sequence,pattern power standby array_read march,build/spice/$(sequence)_stimulus.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists gds test signoff plots crossings clean
+.PHONY: all venv netlists gds test signoff plots crossings selftest clean
 
 all: venv netlists $(BUILT_SPICE) gds
 
@@ -101,6 +101,13 @@ crossings: all
 	  done; \
 	done; \
 	exit $$status
+
+# SELF-TEST IN TRANSISTORS
+# The controller runs March C- on the whole macro at tt, outside CI (about
+# three hours on one core). The log goes to build/selftest.log.
+selftest: all
+	signoff sim longruns/jacora_selftest.toml selftest --corner tt --out build/sim/selftest \
+	  > build/selftest.log 2>&1; status=$$?; grep -E "^(selftest|row )" build/selftest.log; exit $$status
 
 # CHECKS
 test: all

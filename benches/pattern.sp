@@ -7,6 +7,7 @@ jacora checkerboard pattern at 50 MHz
 .include ../spice/jacora_array_pattern.spice
 .include ../build/spice/jacora_bitcell_load.spice
 .include ../build/spice/pattern_stimulus.inc
+.include ../build/spice/jacora_bist.spice
 
 * ARRAY
 * The macro takes a jacora_array. Here it is the pattern array, with real
@@ -43,8 +44,17 @@ xd13_driver d13 d13_source vdd 0 sg13g2_buf_2
 xd14_driver d14 d14_source vdd 0 sg13g2_buf_2
 xd15_driver d15 d15_source vdd 0 sg13g2_buf_2
 
+* CONTROLLER
+* The synthesised March C- controller with TEST low, so the user pins reach
+* the macro through its mux. Its registers are reset at the start.
+vrst_source rst_n_source 0 pwl(0 0 5n 0 5.1n {vdd})
+vtest_source test_source 0 0
+xrst_driver rst_n rst_n_source vdd 0 sg13g2_buf_2
+xtest_driver test test_source vdd 0 sg13g2_buf_2
+xbist vdd 0 clk rst_n test en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 mem_en mem_we mem_a0 mem_a1 mem_a2 mem_a3 mem_d0 mem_d1 mem_d2 mem_d3 mem_d4 mem_d5 mem_d6 mem_d7 mem_d8 mem_d9 mem_d10 mem_d11 mem_d12 mem_d13 mem_d14 mem_d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 test_done test_pass fail_addr0 fail_addr1 fail_addr2 fail_addr3 jacora_bist
+
 * MACRO
-xmacro vdd 0 clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 jacora_macro
+xmacro vdd 0 clk mem_en mem_we mem_a0 mem_a1 mem_a2 mem_a3 mem_d0 mem_d1 mem_d2 mem_d3 mem_d4 mem_d5 mem_d6 mem_d7 mem_d8 mem_d9 mem_d10 mem_d11 mem_d12 mem_d13 mem_d14 mem_d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 jacora_macro
 
 * OUTPUT LOADS
 xq0_load q0_next q0 vdd 0 sg13g2_inv_2
@@ -64,8 +74,16 @@ xq13_load q13_next q13 vdd 0 sg13g2_inv_2
 xq14_load q14_next q14 vdd 0 sg13g2_inv_2
 xq15_load q15_next q15 vdd 0 sg13g2_inv_2
 
+* RESULT LOADS
+xdone_load test_done_next test_done vdd 0 sg13g2_inv_1
+xpass_load test_pass_next test_pass vdd 0 sg13g2_inv_1
+xfail0_load fail_addr0_next fail_addr0 vdd 0 sg13g2_inv_1
+xfail1_load fail_addr1_next fail_addr1 vdd 0 sg13g2_inv_1
+xfail2_load fail_addr2_next fail_addr2 vdd 0 sg13g2_inv_1
+xfail3_load fail_addr3_next fail_addr3 vdd 0 sg13g2_inv_1
+
 * SAVED NODES
-.save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clk) v(mem_a0) v(mem_we) v(test_done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xmacro.xarray.xpattern.xcell_15_0.q) v(xmacro.xarray.xpattern.xcell_15_0.nq) v(xmacro.xarray.xpattern.xcell_15_0.qc) v(xmacro.xarray.xpattern.xcell_15_0.nqc)
 .save v(xmacro.xarray.xpattern.xcell_15_1.q) v(xmacro.xarray.xpattern.xcell_15_1.nq) v(xmacro.xarray.xpattern.xcell_15_1.qc) v(xmacro.xarray.xpattern.xcell_15_1.nqc)
 .save v(xmacro.xarray.xpattern.xcell_15_2.q) v(xmacro.xarray.xpattern.xcell_15_2.nq) v(xmacro.xarray.xpattern.xcell_15_2.qc) v(xmacro.xarray.xpattern.xcell_15_2.nqc)

@@ -71,8 +71,10 @@ PINS = ["EN", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in ra
 def pin_waveforms(accesses, window):
     """Breakpoints (time, level) of every input pin.
 
-    With window set, each pin is valid only from SETUP before to HOLD after
-    the rising edge and carries the inverted level in between.
+    With a window (setup, hold), each pin is valid only from setup before to
+    hold after the rising edge. It turns to the inverse of the level just
+    sampled at the hold limit and to the inverse of the coming level at
+    mid-cycle, so that every pin changes at both limits of every cycle.
     """
     waves = {pin: [(0.0, 0)] for pin in PINS}
     for cycle, access in enumerate(accesses):
@@ -80,8 +82,10 @@ def pin_waveforms(accesses, window):
         levels = pin_levels(access)
         for pin in PINS:
             if window:
-                waves[pin].append((rise - SETUP, levels[pin]))
-                waves[pin].append((rise + HOLD, 1 - levels[pin]))
+                setup, hold = window
+                waves[pin].append((rise - PERIOD / 2, 1 - levels[pin]))
+                waves[pin].append((rise - setup, levels[pin]))
+                waves[pin].append((rise + hold, 1 - levels[pin]))
             else:
                 waves[pin].append((rise - PERIOD / 2, levels[pin]))
     end = rise_time(len(accesses))
@@ -170,6 +174,26 @@ def stimulus(accesses, window, cells, array, clock=True):
 
 ALL_CELLS = [(row, column) for row in range(WORDS) for column in range(BITS)]
 
+# SELF-TEST RUN
+# March C- takes 160 operations, one a cycle, after the falling edge on
+# which the controller sees TEST, and is checked on the falling edge after
+# the last one.
+MARCH_OPERATIONS = 160
+MARCH_CYCLES = MARCH_OPERATIONS + 2
+RESET_END = 5e-9
+TEST_RISE = 12e-9
+
+
+def march_stimulus():
+    """Clock, reset and TEST for the controller's own run, with the user pins low
+    and every cell of the array starting from the checkerboard."""
+    lines = stimulus([Access(False, 0, enable=False)] * MARCH_CYCLES, None, ALL_CELLS, "xmacro.xarray")
+    lines += f"vrst_source rst_n_source 0 pwl(0 0 {RESET_END * 1e9:.4f}n 0 " \
+             f"{(RESET_END + SOURCE_EDGE) * 1e9:.4f}n {{vdd}})\n"
+    lines += f"vtest_source test_source 0 pwl(0 0 {TEST_RISE * 1e9:.4f}n 0 " \
+             f"{(TEST_RISE + SOURCE_EDGE) * 1e9:.4f}n {{vdd}})\n"
+    return lines
+
 ROW_LINES = ("WWL", "RWL", "CD", "CDB")
 COLUMN_LINES = ("WBL", "WBLB", "RBL", "RBLB")
 IDLE = {"WWL": "low", "RWL": "low", "CD": "low", "CDB": "vdd",
@@ -202,11 +226,12 @@ def array_read(array="xarray", word=WORDS - 1, bit=BITS - 1):
     return "\n".join(lines) + "\n"
 
 SEQUENCES = {
-    "pattern": lambda: stimulus(pattern_accesses(), True, checked_cells(),
+    "pattern": lambda: stimulus(pattern_accesses(), (USER_SETUP, USER_HOLD), checked_cells(),
                                 "xmacro.xarray.xpattern"),
-    "power": lambda: stimulus(power_accesses(), False, ALL_CELLS, "xmacro.xarray"),
-    "standby": lambda: stimulus([], False, ALL_CELLS, "xmacro.xarray", clock=False),
+    "power": lambda: stimulus(power_accesses(), None, ALL_CELLS, "xmacro.xarray"),
+    "standby": lambda: stimulus([], None, ALL_CELLS, "xmacro.xarray", clock=False),
     "array_read": array_read,
+    "march": march_stimulus,
 }
 
 

@@ -2,7 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from jacora.sequence import (HOLD, SETUP, SOURCE_EDGE, array_read, checkerboard, pattern_accesses,
+from jacora.sequence import (SOURCE_EDGE, USER_HOLD, USER_SETUP, array_read, checkerboard, pattern_accesses, SEQUENCES,
                              pin_waveforms, rise_time, stimulus, checked_cells)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,16 +26,16 @@ def test_pattern_writes_and_reads_every_word_both_ways():
 
 def test_pins_are_valid_only_around_the_edge():
     accesses = pattern_accesses()
-    waves = pin_waveforms(accesses, window=True)
+    waves = pin_waveforms(accesses, window=(2e-9, 0.5e-9))
     address_bit = waves["A0"]
     cycle = 3
     rise = rise_time(cycle)
-    assert (rise - SETUP, 1) in address_bit
-    assert (rise + HOLD, 0) in address_bit
+    assert (rise - 2e-9, 1) in address_bit
+    assert (rise + 0.5e-9, 0) in address_bit
 
 
 def test_start_state_is_the_inverse_of_the_first_write():
-    text = stimulus(pattern_accesses()[:1], True, [(0, 0), (0, 1)], "xa")
+    text = stimulus(pattern_accesses()[:1], (USER_SETUP, USER_HOLD), [(0, 0), (0, 1)], "xa")
     assert ".ic v(xa.xcell_0_0.q)={vdd} v(xa.xcell_0_0.nq)=0" in text
     assert ".ic v(xa.xcell_0_1.q)=0 v(xa.xcell_0_1.nq)={vdd}" in text
 
@@ -83,16 +83,17 @@ def source_edges(text, name):
             if before != after]
 
 
-def test_address_data_and_write_enable_change_exactly_at_the_hold_limit():
-    # the interface's own figures, so that a change to the module's constants is caught
-    setup, hold = 1e-9, 0.5e-9
+def test_user_pins_change_exactly_at_the_controller_setup_and_hold():
+    # the controller's own figures, so that a change to the module's constants is caught
+    setup, hold = 1.5e-9, 0.5e-9
     accesses = pattern_accesses()
-    text = stimulus(accesses, True, [], "xa")
+    text = SEQUENCES["pattern"]()
     clock = [rise_time(cycle) + SOURCE_EDGE / 2 for cycle in range(len(accesses))]
-    pins = ["we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
+    pins = ["en", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
     for pin in pins:
         edges = source_edges(text, pin)
         for rise in clock:
             assert any(abs(edge - (rise + hold)) < 1e-13 for edge in edges), (pin, rise)
+            assert any(abs(edge - (rise - setup)) < 1e-13 for edge in edges), (pin, rise)
             assert not any(rise - setup + 1e-13 < edge < rise + hold - 1e-13 for edge in edges), \
                 (pin, rise)
