@@ -89,7 +89,7 @@ module jacora_bist (
             end else if (element != LAST_ELEMENT) begin
                 second  <= 1'b0;
                 element <= element + 3'd1;
-                word    <= (element == 3'd2) ? 4'd15 : 4'd0;
+                word    <= (element == 3'd2 || element == 3'd3) ? 4'd15 : 4'd0;
             end else begin
                 running <= 1'b0;
                 done    <= 1'b1;
