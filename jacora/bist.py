@@ -88,12 +88,16 @@ def report(sections):
 def simulate(work):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise ResultsError("Icarus Verilog (iverilog, vvp) is not on the path")
-    from cocotb_tools.runner import get_runner
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise ResultsError(f"cocotb is not installed: {error}") from None
 
     # the runner passes its own sys.path to the simulator's Python
     sys.path[:0] = [str(ROOT), str(BENCH)]
     results = work / "results"
     shutil.rmtree(results, ignore_errors=True)
+    (work / "results.xml").unlink(missing_ok=True)
     build = work / "sim_build"
     runner = get_runner("icarus")
     try:
