@@ -9,7 +9,7 @@ BUILT_SPICE := build/spice/jacora_bitcell_load.spice build/spice/jacora_bist.spi
                $(foreach sequence,pattern power standby array_read march,build/spice/$(sequence)_stimulus.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists gds test signoff plots crossings selftest clean
+.PHONY: all venv netlists gds test signoff plots figures crossings selftest clean
 
 all: venv netlists $(BUILT_SPICE) gds
 
@@ -81,6 +81,14 @@ plots: build/gds/jacora_bitcell.gds build/gds/jacora_array.gds | venv
 	$(PYTHON) layout/plot_layout.py build/gds/jacora_bitcell.gds jacora_bitcell doc/bitcell_layout.png
 	$(PYTHON) layout/plot_layout.py build/gds/jacora_array.gds jacora_array doc/array_corner.png \
 	  --window 0 0 18 15
+
+# DATASHEET PLOTS
+# From the output of a signoff run of signoff/jacora.toml (its values.csv and
+# the tt runs of snm and read_margin).
+SIGNOFF_RUN ?= build/signoff/jacora
+
+figures: | venv
+	$(PYTHON) -m jacora.figures $(SIGNOFF_RUN) doc
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the ranges, outside CI.
