@@ -13,7 +13,8 @@ from scipy.interpolate import RectBivariateSpline
 from jacora import flip, qcrit, ser, spice
 
 NODES = ("q", "nq", "qc", "nqc")
-MARGIN = 0.5                # V beyond each rail covered by the current surfaces
+BELOW = 0.6                 # V under ground and above VDD covered by the current surfaces,
+ABOVE = 1.2                 # where the junctions of a struck node clamp it at the bench's largest charge
 STEP = 0.025                # V, grid of the current surfaces
 FREQUENCY = 1e6             # Hz, low enough that every capacitance is quasi-static
 HARDENED = (4.0, 160.0)     # fC, model brackets as the transistor bench
@@ -51,9 +52,7 @@ xdut wwl rwl cd cdb wbl wblb rbl rblb vdd 0 jacora_bitcell
 * FORCED STORAGE NODES
 vq xdut.q 0 dc 0 ac 0
 vnq xdut.nq 0 dc {vdd} ac 0
-vqc xdut.qc 0 dc 0 ac 0
-vnqc xdut.nqc 0 dc {vdd} ac 0
-
+{plates}
 .control
 set num_threads=1
 set wr_singlescale
@@ -61,6 +60,11 @@ set wr_vecnames
 {steps}
 .endc
 .end
+"""
+
+PLATES = """\
+vqc xdut.qc 0 dc 0 ac 0
+vnqc xdut.nqc 0 dc {vdd} ac 0
 """
 
 BUTTERFLY = """\
@@ -107,8 +111,14 @@ class Surface:
         return min(max(x, self.low[0]), self.high[0]), min(max(y, self.low[1]), self.high[1])
 
     def __call__(self, x, y):
-        x, y = self.clip(x, y)
-        return float(self.spline.ev(x, y))
+        # Straight on past the grid's edge with the edge's slopes, so that a node driven
+        # beyond the sweep still meets a current that grows with it.
+        inside = self.clip(x, y)
+        value = float(self.spline.ev(*inside))
+        if inside != (x, y):
+            slopes = self.slopes(x, y)
+            value += slopes[0] * (x - inside[0]) + slopes[1] * (y - inside[1])
+        return value
 
     def slopes(self, x, y):
         x, y = self.clip(x, y)
@@ -246,21 +256,30 @@ def drive_current(cell, voltage, side="q"):
 
 # BLOCK SIMULATIONS
 def sweep_span(vdd):
-    return -MARGIN, vdd + MARGIN
+    return -BELOW, vdd + ABOVE
 
 
-def dc_steps(vdd):
+def latch_steps(vdd):
+    # The plates float, so the gates carry no current at DC and each source reads the
+    # latch alone, whatever the gates' levels.
     low, high = sweep_span(vdd)
     span = f"{low:.4f} {high:.4f} {STEP}"
-    levels = {"conducting": (0.0, vdd), "open": (vdd, 0.0)}
-    # latch with its gates open, so that the forced plates draw nothing from q and nq
-    steps = [f"alter vcd dc = {vdd}", "alter vcdb dc = 0"]
-    steps += [f"dc vq {span} vnq {span}", "wrdata latch.dat v(xdut.q) v(xdut.nq) i(vq) i(vnq)"]
-    for state, (cd, cdb) in levels.items():
+    return [f"dc vq {span} vnq {span}", "wrdata latch.dat v(xdut.q) v(xdut.nq) i(vq) i(vnq)"]
+
+
+def gate_steps(vdd):
+    low, high = sweep_span(vdd)
+    span = f"{low:.4f} {high:.4f} {STEP}"
+    steps = []
+    for state, (cd, cdb) in levels(vdd).items():
         steps += [f"alter vcd dc = {cd}", f"alter vcdb dc = {cdb}"]
         steps += [f"dc vq {span} vqc {span}", f"wrdata gate_q_{state}.dat v(xdut.q) v(xdut.qc) i(vqc)"]
         steps += [f"dc vnq {span} vnqc {span}", f"wrdata gate_nq_{state}.dat v(xdut.nq) v(xdut.nqc) i(vnqc)"]
     return steps
+
+
+def levels(vdd):
+    return {"conducting": (0.0, vdd), "open": (vdd, 0.0)}
 
 
 def ac_steps(vdd):
@@ -270,11 +289,11 @@ def ac_steps(vdd):
     current over omega is one column of the Maxwell capacitance matrix.
     """
     steps = []
-    for state, (cd, cdb) in {"conducting": (0.0, vdd), "open": (vdd, 0.0)}.items():
+    for state, (cd, cdb) in levels(vdd).items():
         steps += [f"alter vcd dc = {cd}", f"alter vcdb dc = {cdb}"]
         for stored in ("q", "nq"):
-            levels = dict(zip(NODES, (0.0, vdd, 0.0, vdd) if stored == "q" else (vdd, 0.0, vdd, 0.0)))
-            steps += [f"alter v{node} dc = {level}" for node, level in levels.items()]
+            bias = dict(zip(NODES, (0.0, vdd, 0.0, vdd) if stored == "q" else (vdd, 0.0, vdd, 0.0)))
+            steps += [f"alter v{node} dc = {level}" for node, level in bias.items()]
             for excited in NODES:
                 steps += [f"alter v{node} ac = {int(node == excited)}" for node in NODES]
                 steps += [f"ac lin 3 {FREQUENCY:g} {3 * FREQUENCY:g}"]
@@ -284,9 +303,10 @@ def ac_steps(vdd):
     return steps
 
 
-def block_deck(title, header, netlist, vdd, steps):
+def block_deck(title, header, netlist, steps, plates=True):
     lines = LINES.format(supply="{vdd}", cd="0", cdb="{vdd}")
-    return BLOCK.format(title=title, header=header, netlist=netlist, lines=lines, vdd="{vdd}", steps="\n".join(steps))
+    return BLOCK.format(title=title, header=header, netlist=netlist, lines=lines, vdd="{vdd}",
+                        plates=PLATES if plates else "", steps="\n".join(steps))
 
 
 def read_surface(folder, file, columns):
@@ -305,8 +325,9 @@ def read_capacitance(folder, state, stored):
 
 def measure(folder, header, netlist, vdd):
     """Run the block simulations and return the cells of both gate levels for each stored value."""
-    spice.run(block_deck("currents", header, netlist, vdd, dc_steps(vdd)), folder, "model_currents")
-    spice.run(block_deck("capacitance", header, netlist, vdd, ac_steps(vdd)), folder, "model_capacitance")
+    spice.run(block_deck("latch", header, netlist, latch_steps(vdd), plates=False), folder, "model_latch")
+    spice.run(block_deck("gates and capacitance", header, netlist, gate_steps(vdd) + ac_steps(vdd)), folder,
+              "model_gates")
     return build(folder, vdd)
 
 
@@ -502,10 +523,10 @@ def run_bench(folder, header, netlist, vdd):
     report("qcrit_error_pct", max(errors["q", False], errors["nq", False]), 2)
 
     # upset rate
-    worst = min(("q", "nq"), key=lambda struck: middle(model[struck, False]))
+    pair = ser.worst_pair({f"qcrit{kind}_model_{struck}_fc": middle(model[struck, gates_open])
+                           for struck in ("q", "nq") for kind, gates_open in (("", False), ("_open", True))})
     for charge_scale in ser.QS_POINTS:
-        rate = ser.relative_rate(middle(model[worst, False]), middle(model[worst, True]), charge_scale)
-        report(f"ser_relative_qs{charge_scale:g}", rate, 6)
+        report(f"ser_relative_qs{charge_scale:g}", ser.relative_rate(*pair, charge_scale), 6)
 
     # hold SNM spread
     if corner() in SNM_CORNERS:

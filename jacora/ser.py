@@ -102,10 +102,10 @@ def read_log(path):
 
 
 def worst_pair(figures):
-    """Hardened and open charges of the polarity with the lower hardened charge."""
+    """Hardened and open charges of the polarity with the lower hardened charge, on a tie the smaller gain."""
     pairs = [(figures["qcrit_model_q_fc"], figures["qcrit_open_model_q_fc"]),
              (figures["qcrit_model_nq_fc"], figures["qcrit_open_model_nq_fc"])]
-    return min(pairs)
+    return min(pairs, key=lambda pair: (pair[0], -pair[1]))
 
 
 def main(argv):

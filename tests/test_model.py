@@ -253,6 +253,9 @@ def test_worst_pair_takes_the_lower_hardened_charge():
     swapped = {"qcrit_model_q_fc": 21.0, "qcrit_open_model_q_fc": 11.5,
                "qcrit_model_nq_fc": 22.0, "qcrit_open_model_nq_fc": 12.0}
     assert ser.worst_pair(swapped) == (21.0, 11.5)
+    tied = {"qcrit_model_q_fc": 21.0, "qcrit_open_model_q_fc": 11.5,
+            "qcrit_model_nq_fc": 21.0, "qcrit_open_model_nq_fc": 12.0}
+    assert ser.worst_pair(tied) == (21.0, 12.0)
 
 
 def test_run_log_without_a_charge_fails(tmp_path):
