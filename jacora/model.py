@@ -17,8 +17,8 @@ BELOW = 0.6                 # V under ground and above VDD covered by the curren
 ABOVE = 1.2                 # where the junctions of a struck node clamp it at the bench's largest charge
 STEP = 0.025                # V, grid of the current surfaces
 FREQUENCY = 1e6             # Hz, low enough that every capacitance is quasi-static
-HARDENED = (4.0, 160.0)     # fC, model brackets as the transistor bench
-OPEN = (2.0, 80.0)
+HARDENED = qcrit.HARDENED   # fC, the transistor bench's brackets
+OPEN = qcrit.OPEN
 SNM_SUPPLY = 1.08           # V
 SNM_CORNERS = ("ss", "ff")
 SNM_SHIFT = 0.01            # V, threshold step of each sensitivity run
@@ -259,6 +259,10 @@ def sweep_span(vdd):
     return -BELOW, vdd + ABOVE
 
 
+def levels(vdd):
+    return {"conducting": (0.0, vdd), "open": (vdd, 0.0)}
+
+
 def latch_steps(vdd):
     # The plates float, so the gates carry no current at DC and each source reads the
     # latch alone, whatever the gates' levels.
@@ -276,10 +280,6 @@ def gate_steps(vdd):
         steps += [f"dc vq {span} vqc {span}", f"wrdata gate_q_{state}.dat v(xdut.q) v(xdut.qc) i(vqc)"]
         steps += [f"dc vnq {span} vnqc {span}", f"wrdata gate_nq_{state}.dat v(xdut.nq) v(xdut.nqc) i(vnqc)"]
     return steps
-
-
-def levels(vdd):
-    return {"conducting": (0.0, vdd), "open": (vdd, 0.0)}
 
 
 def ac_steps(vdd):
@@ -419,10 +419,10 @@ def mismatch_coefficients():
     return found
 
 
-def butterfly_steps(devices, supply):
+def butterfly_steps(found, supply):
     span = f"0 {supply} 2m"
     runs = [("nominal", None, 0.0)]
-    runs += [(f"{device.role}_{name}", device, shift) for device in devices
+    runs += [(f"{device.role}_{name}", device, shift) for device in found
              for name, shift in (("up", SNM_SHIFT), ("down", -SNM_SHIFT))]
     steps = []
     for name, device, shift in runs:
