@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic alone.
 Each finding below was met by a change to the plan, and each names the bench,
-test or part that covers it. Where that part is not built yet, the finding
-stays open on ``signoff/pending``. Findings 13 to 21 come from a second
-review, of the first landing with its waveforms and runs.
+test or part that covers it, and every such part is now built. Findings 13
+to 21 come from a second review, of the first landing with its waveforms and
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,9 @@ review, of the first landing with its waveforms and runs.
      - serious
      - The model takes the gate conductance against node voltage from a DC
        sweep at each corner, with the far node's pull-up.
-     - The model and its ``model_agreement`` row, not built yet.
+     - ``model`` at every corner (row ``model_agreement``), whose block
+       simulations sweep each gate's current against node and plate voltage
+       (``doc/model.rst``).
    * - 3
      - ss. Regeneration near the trip point takes nanoseconds, so a flip
        judged 2 ns after the pulse overstates the critical charge.
@@ -46,8 +48,8 @@ review, of the first landing with its waveforms and runs.
      - serious
      - sf is 1.08 V and 105 C with wcs passives, fs is 1.32 V and -40 C
        with bcs passives.
-     - Every row run at every corner. The crossings outside CI are not run
-       yet.
+     - Every row run at every corner, and the crossings outside CI
+       (``doc/crossings.rst``).
    * - 5
      - The pattern. Load cells without a read stack leave 15 sense amplifiers
        floating, a read that does not toggle gives no edge to time, and the
@@ -76,9 +78,10 @@ review, of the first landing with its waveforms and runs.
      - moderate
      - The controller launches the macro-side pins on the falling edge and
        the flow constrains them.
-     - The controller and its flow, not built yet. The macro's own pattern
-       already drives every pin valid only from 1 ns before to 0.5 ns after
-       the rising edge.
+     - ``flow`` (hold slack rows at the kit's slow and fast corners with
+       the macro pins' 1 ns and 0.5 ns output delays), ``bist`` (its model
+       delivers Q after the edge and holds it) and ``pattern`` at every
+       corner with the synthesised controller in front of the macro.
    * - 9
      - Power and leakage of the full array. Cells that start at their
        symmetric point draw milliamperes.
@@ -118,8 +121,10 @@ review, of the first landing with its waveforms and runs.
        given at the controller's user pins, the flow constrains those
        paths, and the pattern deck with the controller drives its pins at
        those limits.
-     - The controller, its flow and the pattern with the controller, not
-       built yet.
+     - ``flow`` (the user-pin to macro-pin paths at both Liberty corners),
+       ``pattern`` at every corner with the synthesised controller, whose
+       user pins change exactly 1.5 ns before and 0.5 ns after each edge
+       (``tests/test_sequence.py``).
    * - 13
      - End of a write, every corner. The input latches opened with CLK low
        and passed the next cycle's data to the write drivers while WWL was
@@ -195,4 +200,6 @@ review, of the first landing with its waveforms and runs.
      - serious
      - The controller's bench checks the operation sequence and count
        against the model.
-     - The controller and its bench, not built yet.
+     - ``bist`` checks every operation against March C- from the reference
+       (160 in all), and the fault ``march_skip_read`` fails
+       ``logic_bench_failures``.

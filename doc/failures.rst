@@ -318,3 +318,64 @@ A few millivolts read as a missing prefix
 - Fix: the read_margin bench lists ``write_end_rise_mv`` under
   ``as_printed``. The post script prints it in mV, and its tests check a
   known rise in mV.
+
+Second descending March element started at word 0
+-------------------------------------------------
+
+- Seen: the first run of the controller's cocotb bench took 130 operations
+  and 131 cycles to test_done. The fault-free run failed at word 1, and the
+  first wrong operation was number 112, a read of word 0 where word 15 was
+  expected.
+- Cause: at the end of an element the controller loaded word 15 only after
+  element 2. On the way into element 4 (down r1 w0) it loaded word 0, and
+  since that element counts down it ended at once. Element 5's r0 then found
+  ones in words 1 to 15.
+- Fix: word 15 is loaded after element 2 and after element 3. The bench's
+  sequence check compares every operation with March C- from the reference,
+  so a wrong start address fails it.
+
+Port buffers spent the user-pin setup
+-------------------------------------
+
+- Seen: with the stock flow the setup slack at the slow corner was
+  -0.02 ns on we to mem_we, and the flow's timing repair could not mend it.
+  The path took 0.52 ns against its 0.5 ns budget (input port buffer 0.10,
+  nor2b 0.11, a21o 0.17, output port buffer 0.14).
+- Cause: the stock flow puts a buffer on every port, which spent 0.24 ns of
+  the mux's 0.5 ns.
+- Fix: ``DONT_BUFFER_PORTS = 1``. The slack became +0.154 ns, with the
+  macro's 1 ns and 0.5 ns and the user pins' 1.5 ns unchanged.
+
+Unclocked test and reset inputs
+-------------------------------
+
+- Seen: with test and rst_n bounded only by ``set_max_delay``, the timing
+  run's ``check_setup`` flagged the D input of the ``selected`` register as
+  unconstrained and both ports as missing input delays.
+- Cause: a maximum delay from a port with no input delay leaves the path
+  without a launching clock.
+- Fix: both get input delays against the rising edge, and the flow's report
+  reader fails on any ``check_setup`` output.
+
+Latch currents swept with the plates held
+-----------------------------------------
+
+- Seen: the model's first latch current surface tripped at 0.88 V on one
+  side and 0.1 V on the other.
+- Cause: the sweep held qc and nqc with the gates conducting, so the gate
+  currents were added to the latch's.
+- Fix: the latch is swept with qc and nqc floating, so the gates carry
+  nothing at DC.
+
+Model clipped past the sweep
+----------------------------
+
+- Seen: under the gate-polarity fault the model bench stopped with "the
+  high end 160 does not flip", while the struck node ran to 25 V in the
+  model against 2.2 V in the transistors.
+- Cause: the current sweeps stopped 0.5 V above VDD and were held constant
+  beyond it. The old latch sweep also drove CD high, which turns on TN1 when
+  its gate is contacted to CD.
+- Fix: the sweeps run from 0.6 V below ground to 1.2 V above VDD and are
+  continued straight past their edges, and the latch is swept with the plates
+  floating.
