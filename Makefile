@@ -83,12 +83,13 @@ plots: build/gds/jacora_bitcell.gds build/gds/jacora_array.gds | venv
 	  --window 0 0 18 15
 
 # DATASHEET PLOTS
-# From the output of a signoff run of signoff/jacora.toml (its values.csv and
-# the tt runs of snm and read_margin).
+# From the output of a signoff run of signoff/jacora.toml (its values.csv,
+# the tt runs of snm and read_margin, and the model's logs).
 SIGNOFF_RUN ?= build/signoff/jacora
 
 figures: | venv
 	$(PYTHON) -m jacora.figures $(SIGNOFF_RUN) doc
+	$(PYTHON) -m jacora.ser doc/ser_vs_qs.png $(foreach corner,tt ss ff sf fs,$(SIGNOFF_RUN)/spec/model/$(corner)/command.log)
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the ranges, outside CI.
