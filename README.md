@@ -4,14 +4,19 @@ Jacora is a soft-error-hardened 16-word by 16-bit configuration SRAM macro on IH
 
 The gates conduct in standby and open for a write. The write drivers flip the latch with the capacitor cut off, the replica chain then reconnects the capacitor while WWL is still high, and the drivers rewrite the cell with the capacitor attached. Reads use a separate two-transistor stack on each storage node and a StrongARM sense amplifier per column, so a read never disturbs the latch. A write ends with WWL first, then the write drivers let go, and only then do the address and data latches pass the next cycle's inputs.
 
-The bitcell is drawn with its 3.0 um MIM above it, and one KLayout script tiles it into the 16 by 16 array. Both pass the kit's DRC and LVS in their own configurations, and every bench simulates the extracted cell. The periphery (control, decoder, columns) is still schematic and SPICE.
+The bitcell is drawn with its 3.0 um MIM above it, and one KLayout script tiles it into the 16 by 16 array. Both pass the kit's DRC and LVS in their own configurations, and every bench simulates the extracted cell. The periphery (control, decoder, columns) is still schematic and SPICE. A March C- controller in SystemVerilog sits in front of the macro, and a model computes the critical charge from block simulations of the extracted cell. `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
 ```
- CLK EN WE A[3:0] D[15:0]
-   |   |  |   |      |
-   v   v  v   v      v
+ CLK   en we a[3:0] d[15:0]      TEST rst_n
+   |    |  |   |      |            |    |
+   |  +-v--v---v------v------------v----v-+  test_done, test_pass,
+   |  | jacora_bist: March C- controller, |  fail_addr[3:0]
+   |  | mux to the macro pins             |
+   |  +--+---------------------------------+
+   |     | EN WE A[3:0] D[15:0]     ^ Q[15:0]
+   v     v                          |
  +---------------------------------+
  | jacora_control                  |
  | input latches, phase logic,     |---- SAE, CD_END ----+
@@ -28,19 +33,21 @@ The bitcell is drawn with its 3.0 um MIM above it, and one KLayout script tiles 
                     | jacora_precharge, jacora_sense_amp --> Q[15:0]
 ```
 
-The March C- controller (jacora_bist) that sits in front of jacora_control in test mode is not built yet.
+With TEST low the controller's mux passes the user pins to the macro combinationally. With TEST high it runs March C- over the 16 words from registers on the falling clock edge and returns test_done, test_pass and the first failing address. `doc/datasheet.rst` gives the pins, the interface timing and the test sequence.
 
 ## Results
 
-Every figure below comes from the CI run of this landing (`signoff run` on each configuration in `signoff/`, ngspice 45 with the kit's PSP models), unless its run says otherwise. "Extracted" means the bitcell or the array simulated from its drawn GDS, with capacitance extracted by signoff. The periphery in the macro's benches is always schematic, which is why signoff prints those rows as met on the schematic.
+Every figure below comes from the CI run of this landing (`signoff run` on each configuration in `signoff/`, ngspice 45 with the kit's PSP models), unless its run says otherwise. "Extracted" means the bitcell or the array simulated from its drawn GDS, with capacitance extracted by signoff. The periphery in the macro's benches is always schematic, which is why signoff prints those rows as met on the schematic. The pattern runs the synthesised controller in front of the macro, in the kit's cells at transistor level.
 
 | Row | Limit | Figure | Worst corner | Run |
 |---|---|---|---|---|
 | Critical charge ratio, strike on q of a stored zero | at least 1.3 | 1.702 (tt 1.846, ss 1.845, ff 2.000, sf 2.303) | fs | qcrit, every corner, extracted cell |
 | Critical charge ratio, strike on nq of a stored one (our row) | at least 1.3 | 1.717 (tt 1.857, ss 1.858, ff 2.009, sf 2.289) | fs | qcrit_nq, every corner, extracted cell |
 | Critical charge, gates conducting / held open | | 27.5 fC / 14.8 fC | tt | qcrit, tt, extracted cell |
-| Pattern bit errors | 0 | 0 at every corner | | pattern, every corner, extracted word 15 and column 15 |
-| Read access, CLK to Q | at most 6 ns (stretch 3 ns) | 2.288 ns (tt 1.528, sf 2.016, ff 1.259, fs 1.196) | ss | pattern, every corner, extracted word and column |
+| Model against transistors, critical charge | at most 10 % | 0.69 % (tt 0.55, ff 0.45, sf 0.60, fs 0.46) | ss | model, every corner, model from block simulations of the extracted cell |
+| Model's critical charge ratio, q / nq (our rows) | at least 1.3 | 1.708 / 1.716 (tt 1.846 / 1.856) | fs | model, every corner, model |
+| Pattern bit errors | 0 | 0 at every corner | | pattern, every corner, extracted word 15 and column 15, controller in front with TEST low |
+| Read access, CLK to Q | at most 6 ns (stretch 3 ns) | 2.309 ns (tt 1.553, sf 2.031, ff 1.282, fs 1.195) | ss | pattern, every corner, extracted word and column, controller in front |
 | Hold SNM | at least 140 mV | 425.7 mV (tt 485.9) | sf | snm, every corner, extracted cell |
 | Hold SNM mean - 4 sigma, ss, 1.08 V, 100 samples | at least 50 mV | 452.8 mV (mean 479.7, sigma 6.73) | ss | snm, mismatch, schematic cell |
 | Hold SNM mean - 4 sigma, ff, 1.08 V, 100 samples | at least 50 mV | 361.4 mV (mean 389.1, sigma 6.91) | ff | snm, mismatch, schematic cell |
@@ -55,16 +62,24 @@ Every figure below comes from the CI run of this landing (`signoff run` on each 
 | Written difference held after WWL falls (our row) | at least 1 V | 1.079 V | ss | bitcell_write, every corner, extracted cell |
 | RWL to a 100 mV drop on the read bitline, farthest cell (our row) | at most 300 ps | 115.4 ps | ss | array_read, every corner, extracted array (signoff/array.toml) |
 | Read bitline split 0.3 ns after the RWL driver switches, farthest cell (our row) | at least 120 mV | 280.0 mV | ss | array_read, every corner, extracted array |
+| Controller bench, failed checks | 0 | 0 of 4422 | | bist, RTL in Icarus against the Python model of the macro |
+| Controller outputs unknown after reset | 0 | 0 | | bist, RTL in Icarus |
+| Single-cell faults detected (stretch) | | 100 % of 1024 | | bist, RTL in Icarus |
+| Controller route violations | 0 | 0 | | flow, stock OpenROAD flow |
+| Controller setup slack, slow / fast Liberty corner, 5 % derate | at least 0 | 0.183 / 0.365 ns | slow | flow, routed controller |
+| Controller hold slack, slow / fast Liberty corner, 5 % derate | at least 0 | 0.188 / 0.077 ns | fast | flow, routed controller |
 
 The hold SNM mismatch rows stay on the schematic cell, as the specification gives them. The mismatch samples of the kit's devices need the schematic, and the extraction adds only capacitance, which does not move a DC transfer curve.
 
 The strike on q is the worse polarity at every corner but sf, where the strike on nq is 0.6 % lower. At fs, the worst corner, the q strike gives 1.702 and the nq strike 1.717, so the cell's figure is 1.702.
 
-Both planted circuit faults and the layout fault are caught in CI:
+Every planted fault is caught in CI:
 
 - `tg_gate_cd` (TN1's gate contacted to CD in the layout script, GDS rebuilt): qcrit_ratio falls to 0.977 at fs, 1.068 at tt, 1.087 at ss and 1.140 at ff. At sf the fast PMOS alone carries q to the capacitor and the ratio stays at 1.742, so the fault fails four of the five corners.
 - `sae_tap_early` (SAE tapped two replica stages early): the split at SAE falls to 0.12 mV at ss and stays below 72 mV at all five corners, 56.8 mV at most (ff).
 - `mim_edge` (the MIM moved to within the MIM space of the tile edge): DRC of the array fails on MIM.b.
+- `tg_gate_cd_model` (the same gate-polarity slip, run through the model): the model's ratio falls to 0.977 at fs and fails `model_ratio_q` at four of the five corners. At sf it gives 1.742, for the same reason as above.
+- `march_skip_read` (the down r0 w1 element of the controller loses its read): the controller's bench counts 2050 failed checks, because every run now takes 144 operations. March C- reads each single-cell fault in two elements, so the detected fraction stays at 100 %, and the sequence check catches the fault.
 
 The runs at the crossings of the ranges (fast and hot at 1.08 V, slow and cold against the smallest passives, fast and hot against the largest passives, slow and cold at 1.32 V) are in `doc/crossings.rst`. Every row is met there. The lowest critical charge ratio of all, 1.691, is at ss with 1.08 V, -40 C and bcs passives.
 
@@ -85,11 +100,11 @@ Our own LU.b and wide-metal space scripts (`jacora/rules.py`) find no violation 
 
 ## Open items
 
-Not built yet: the model, the March C- controller with its bench and flow, the logic fault and the datasheet. `signoff/pending` lists each with its reason, and the rows that wait for them.
+Every part of the specification is built. `signoff/pending` holds two rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), and the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine. It judges every figure against the specification's limits in `signoff/jacora.limits.toml`, a locked copy that the project does not edit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. This landing ends SIGNOFF PASS on `signoff/array.toml` and `signoff/bitcell.toml`, and SIGNOFF OPEN on `signoff/jacora.toml`, whose open rows wait for the model, the controller and its flow.
+The project needs `signoff`, the sign-off command installed on this machine. It judges every figure against the specification's limits in `signoff/jacora.limits.toml`, a locked copy that the project does not edit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. This landing ends SIGNOFF PASS on every configuration: `signoff/array.toml`, `signoff/bitcell.toml` and `signoff/jacora.toml`. The stretch rows are printed and gate nothing, so the missed hot leakage row does not stop the PASS.
 
 On a fresh machine, two commands do all the set-up:
 
@@ -98,9 +113,11 @@ make signoff     # builds everything and runs signoff run on each configuration 
 make test        # builds everything and runs the tests of the project's own measurements
 ```
 
-The whole of CI took 28.2 minutes on 8 cores on this machine, from a clean clone with an empty HOME.
+The whole of CI took 37.9 minutes (2272 s) on 8 cores on this machine, from a clean clone with an empty HOME. The pattern, now with the synthesised controller in front of the macro, is the longest bench at about 30 minutes a corner, so CI is over its 30-minute aim.
 
-`.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib, pytest and klayout from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. Every package that the project imports was served by PyPI. ngspice, xschem, KLayout, Magic, netgen and signoff come with the machine.
+`.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib, pytest, klayout and cocotb from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. Every package that the project imports was served by PyPI. ngspice, Icarus Verilog, xschem, KLayout, Magic, netgen, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts ($FLOW_HOME) and signoff come with the machine, and `.ci/run` fails when one is missing.
+
+`make selftest` runs the whole March C- in transistors once at tt, outside CI: the synthesised controller with TEST high in front of the macro with all 256 extracted cells (`benches/march.sp`, `longruns/jacora_selftest.toml`). On this landing it ended with test_done and test_pass high and fail_addr 0, after 160 operations on the macro pins, 80 of them reads, in 124 minutes on one thread.
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges from `crossings/jacora_crossings.toml`, outside CI, in about 30 minutes on one core.
 
@@ -110,17 +127,20 @@ One thread a run. The figures are wall times of the CI run, with other benches s
 
 | Bench | What | Budget | Time at tt |
 |---|---|---|---|
-| qcrit, qcrit_nq | command, two bisections each | 1 min | 26 s, 30 s |
+| qcrit, qcrit_nq | command, two bisections each | 1 min | 25 s, 22 s |
+| model | command, block simulations, model and transistor bisections of both polarities | 2 min | 70 s (69 to 85 s over the corners) |
 | snm | deck, both transfer curves | 5 s a sample | about 1 s a sample |
-| pattern | deck, 68 cycles, word 15 and column 15 real | 12 min | 22.3 min (21.4 to 23.6 over the corners) |
-| power | deck, full array, 12 cycles | 6 min | 9.3 min |
-| leakage | deck, full array, stopped clock, 100 us | 2 min | 34 s (ff 42 s) |
-| read_margin | deck, one column | 1 min | 48 s |
-| sa_offset | deck, one sense amplifier, 102 decisions | | 14 s a sample |
-| bitcell_write | deck, one extracted cell | | 3 s |
-| array_read | deck, extracted array | | 71 s |
+| pattern | deck, 68 cycles, word 15 and column 15 real, controller in front | 12 min | 30.1 min (28.7 to 31.0 over the corners) |
+| power | deck, full array, 12 cycles | 6 min | 7.7 min |
+| leakage | deck, full array, stopped clock, 100 us | 2 min | 31 s (ff 31 s) |
+| read_margin | deck, one column | 1 min | 36 s |
+| sa_offset | deck, one sense amplifier, 102 decisions | | 11 s a sample |
+| bist | command, cocotb in Icarus, March C- fault-free and with each of 1024 faults | 3 min | 12 s, no corner |
+| flow | command, stock OpenROAD flow and OpenSTA at two corners, 2 cores | 10 min | 109 s, no corner |
+| bitcell_write | deck, one extracted cell | | 2 s |
+| array_read | deck, extracted array | | 60 s |
 
-The pattern and power are over the plan's budget. The pattern and power transients start from their `.ic` states with `uic`, since the operating point of the whole macro took about 10 minutes. The leakage deck starts the same way and runs 100 us, so that the idle stacks settle before its window (50 to 90 us); at tt it read 45.30 nA, as the operating point did, in seconds instead of 5 to 10 minutes.
+The pattern and power are over the plan's budget. The controller's 1264 transistors made the pattern about a third slower (22.3 minutes at tt before). The pattern and power transients start from their `.ic` states with `uic`, since the operating point of the whole macro took about 10 minutes. The leakage deck starts the same way and runs 100 us, so that the idle stacks settle before its window (50 to 90 us); at tt it read 45.30 nA, as the operating point did, in seconds instead of 5 to 10 minutes.
 
 ## Layout of the project
 
@@ -129,11 +149,13 @@ The pattern and power are over the plan's budget. The pattern and power transien
 | `xschem/` | leaf cells with their symbols, the reason for each size beside the device |
 | `spice/` | the levels above the leaf cells; `gen_netlists.py` types out the array and macro levels |
 | `layout/` | the KLayout script that draws the bitcell and tiles the array, and the plot script |
-| `benches/` | ngspice decks |
-| `jacora/` | post scripts, the qcrit command bench, the load-cell script, the pattern sequences and our LU.b and wide-metal script |
+| `rtl/` | jacora_bist, the March C- controller, in SystemVerilog |
+| `benches/` | ngspice decks, and the controller's cocotb tests in `benches/bist/` |
+| `jacora/` | post scripts, the command benches (qcrit, model, bist, flow), the load-cell and gate-level netlist scripts, the pattern sequences, the datasheet's plots and our LU.b and wide-metal script |
 | `tests/` | pytest tests of every measurement, their cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`jacora.toml`, `bitcell.toml`, `array.toml`), the locked limits and the pending list |
 | `crossings/` | the configuration of the runs at the crossings, outside CI |
-| `doc/` | the design review, the design failures, the crossings, the standby leakage and the layout plots |
+| `longruns/` | the configuration of the March C- run of the whole macro in transistors, outside CI |
+| `doc/` | the datasheet, the model, the design review, the design failures, the crossings, the standby leakage and the plots |
 
-Netlists, GDS, extractions, the load cell and the stimulus files are built into `build/` by `make all` and never committed.
+Netlists, GDS, extractions, the load cell, the controller's gate-level netlist and the stimulus files are built into `build/` by `make all` and never committed.
