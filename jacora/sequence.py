@@ -2,6 +2,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from jacora import march
+
 WORDS = 16
 BITS = 16
 PERIOD = 20e-9
@@ -178,7 +180,7 @@ ALL_CELLS = [(row, column) for row in range(WORDS) for column in range(BITS)]
 # March C- takes 160 operations, one a cycle, after the falling edge on
 # which the controller sees TEST, and is checked on the falling edge after
 # the last one.
-MARCH_OPERATIONS = 160
+MARCH_OPERATIONS = len(march.march_c_minus())
 MARCH_CYCLES = MARCH_OPERATIONS + 2
 RESET_END = 5e-9
 TEST_RISE = 12e-9
