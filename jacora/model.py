@@ -30,17 +30,9 @@ vdd vdd 0 {supply}
 vlow low 0 0
 vcd cdsource 0 {cd}
 vcdb cdbsource 0 {cdb}
+vhigh high 0 {supply}
 
-* LINE DRIVERS
-xrwwl wwl low 0 rppd w=0.5u l=2u
-xrrwl rwl low 0 rppd w=0.5u l=2u
-xrcd cd cdsource 0 rppd w=0.5u l=2u
-xrcdb cdb cdbsource 0 rppd w=0.5u l=2u
-xrwbl wbl vdd 0 rppd w=0.5u l=2u
-xrwblb wblb vdd 0 rppd w=0.5u l=2u
-xrrbl rbl vdd 0 rppd w=0.5u l=2u
-xrrblb rblb vdd 0 rppd w=0.5u l=2u
-"""
+""" + qcrit.LINE_DRIVERS
 
 BLOCK = """\
 * model block simulations, {title}

@@ -16,6 +16,18 @@ STOP = PULSE_END + flip.SETTLE + 0.1e-9
 GRID = 5e-12
 GRID_END = PULSE_START + 4e-9
 
+LINE_DRIVERS = """\
+* LINE DRIVERS
+xrwwl wwl low 0 rppd w=0.5u l=2u
+xrrwl rwl low 0 rppd w=0.5u l=2u
+xrcd cd cdsource 0 rppd w=0.5u l=2u
+xrcdb cdb cdbsource 0 rppd w=0.5u l=2u
+xrwbl wbl high 0 rppd w=0.5u l=2u
+xrwblb wblb high 0 rppd w=0.5u l=2u
+xrrbl rbl high 0 rppd w=0.5u l=2u
+xrrblb rblb high 0 rppd w=0.5u l=2u
+"""
+
 DECK = """\
 * critical charge, {name}
 .include "{header}"
@@ -30,15 +42,7 @@ vhigh high 0 {{vdd}}
 vcd cdsource 0 {{cdlevel * vdd}}
 vcdb cdbsource 0 {{(1 - cdlevel) * vdd}}
 
-* LINE DRIVERS
-xrwwl wwl low 0 rppd w=0.5u l=2u
-xrrwl rwl low 0 rppd w=0.5u l=2u
-xrcd cd cdsource 0 rppd w=0.5u l=2u
-xrcdb cdb cdbsource 0 rppd w=0.5u l=2u
-xrwbl wbl high 0 rppd w=0.5u l=2u
-xrwblb wblb high 0 rppd w=0.5u l=2u
-xrrbl rbl high 0 rppd w=0.5u l=2u
-xrrblb rblb high 0 rppd w=0.5u l=2u
+""" + LINE_DRIVERS + """\
 
 * STRIKE
 istrike 0 xdut.{struck} pwl(
