@@ -113,7 +113,7 @@ make signoff     # builds everything and runs signoff run on each configuration 
 make test        # builds everything and runs the tests of the project's own measurements
 ```
 
-The whole of CI took 37.9 minutes (2272 s) on 8 cores on this machine, from a clean clone with an empty HOME. The pattern, now with the synthesised controller in front of the macro, is the longest bench at about 30 minutes a corner, so CI is over its 30-minute aim.
+The whole of CI took 37.9 minutes (2272 s) on 8 cores on this machine, from a clean clone with an empty HOME, and 41.5 minutes (2488 s) in a second run after two small refactors, which printed the same figures. The pattern, now with the synthesised controller in front of the macro, is the longest bench at about 30 minutes a corner, so CI is over its 30-minute aim.
 
 `.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib, pytest, klayout and cocotb from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. Every package that the project imports was served by PyPI. ngspice, Icarus Verilog, xschem, KLayout, Magic, netgen, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts ($FLOW_HOME) and signoff come with the machine, and `.ci/run` fails when one is missing.
 
