@@ -37,14 +37,15 @@ build/netlist/%.spice: xschem/%.sch
 
 # LAYOUT
 # The kit's PCells load only under the klayout binary with the kit's path.
-GDS := build/gds/jacora_bitcell.gds build/gds/jacora_array.gds
+DRAWN := jacora_bitcell jacora_array
+GDS := $(DRAWN:%=build/gds/%.gds)
 
 gds: $(GDS)
 
 $(GDS) &: layout/jacora_layout.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/gds -r $<
-	@test -s build/gds/jacora_bitcell.gds && test -s build/gds/jacora_array.gds
+	@for gds in $(GDS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
 
 # BUILT SPICE
 # The load cell is measured on the extracted bitcell, so it carries the cell's

@@ -257,13 +257,18 @@ def array(cell):
     return top
 
 
+# OUTPUT
+# Each drawn cell goes to a GDS of its own, holding it and its subcells.
 folder = globals().get("output", "build/gds")
 os.makedirs(folder, exist_ok=True)
+
+
+def save(cell):
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(os.path.join(folder, f"{cell.name}.gds"), options)
+
+
 bitcell_cell = bitcell()
-options = db.SaveLayoutOptions()
-options.add_cell(bitcell_cell.cell_index())
-layout.write(os.path.join(folder, "jacora_bitcell.gds"), options)
-array_cell = array(bitcell_cell)
-options = db.SaveLayoutOptions()
-options.add_cell(array_cell.cell_index())
-layout.write(os.path.join(folder, "jacora_array.gds"), options)
+save(bitcell_cell)
+save(array(bitcell_cell))
