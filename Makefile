@@ -6,7 +6,7 @@ LEAVES := jacora_bitcell jacora_row_driver jacora_precharge jacora_write_driver 
           jacora_sense_amp jacora_replica_chain
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BUILT_SPICE := build/spice/jacora_bitcell_load.spice build/spice/jacora_bist.spice \
-               $(foreach sequence,pattern power standby array_read march,build/spice/$(sequence)_stimulus.inc)
+               $(foreach sequence,pattern power standby array_read core_read march,build/spice/$(sequence)_stimulus.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv netlists gds test signoff plots figures crossings selftest clean

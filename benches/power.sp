@@ -1,6 +1,6 @@
 jacora supply current, alternating write and read at 50 MHz
 
-.include ../spice/jacora_macro.spice
+.include ../spice/jacora_macro_supplies.spice
 .include ../spice/jacora_control.spice
 .include ../spice/jacora_decoder.spice
 .include ../spice/jacora_column.spice
@@ -8,9 +8,14 @@ jacora supply current, alternating write and read at 50 MHz
 .include ../build/spice/power_stimulus.inc
 
 * SUPPLIES
-* The bench drivers and output loads have their own supply, so that i(vdd)
-* is the macro's current alone.
-vdd vdd 0 {vdd}
+* One source a block, for the breakdown. The bench drivers and output loads
+* have their own supply, so that the block sources carry the macro's current alone.
+vdd_control vdd_control 0 {vdd}
+vdd_decoder vdd_decoder 0 {vdd}
+vdd_precharge vdd_precharge 0 {vdd}
+vdd_write vdd_write 0 {vdd}
+vdd_sense vdd_sense 0 {vdd}
+vdd_array vdd_array 0 {vdd}
 vbench vbench 0 {vdd}
 
 * INPUT DRIVERS
@@ -39,7 +44,7 @@ xd14_driver d14 d14_source vbench 0 sg13g2_buf_2
 xd15_driver d15 d15_source vbench 0 sg13g2_buf_2
 
 * MACRO
-xmacro vdd 0 clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 jacora_macro
+xmacro vdd_control vdd_decoder vdd_precharge vdd_write vdd_sense vdd_array 0 clk en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 jacora_macro_supplies
 
 * OUTPUT LOADS
 xq0_load q0_next q0 vbench 0 sg13g2_inv_2
@@ -60,7 +65,7 @@ xq14_load q14_next q14 vbench 0 sg13g2_inv_2
 xq15_load q15_next q15 vbench 0 sg13g2_inv_2
 
 * SAVED NODES
-.save i(vdd)
+.save i(vdd_control) i(vdd_decoder) i(vdd_precharge) i(vdd_write) i(vdd_sense) i(vdd_array)
 .save v(xmacro.xarray.xcell_0_0.q) v(xmacro.xarray.xcell_0_0.nq) v(xmacro.xarray.xcell_0_1.q) v(xmacro.xarray.xcell_0_1.nq) v(xmacro.xarray.xcell_0_2.q) v(xmacro.xarray.xcell_0_2.nq) v(xmacro.xarray.xcell_0_3.q) v(xmacro.xarray.xcell_0_3.nq) v(xmacro.xarray.xcell_0_4.q) v(xmacro.xarray.xcell_0_4.nq) v(xmacro.xarray.xcell_0_5.q) v(xmacro.xarray.xcell_0_5.nq) v(xmacro.xarray.xcell_0_6.q) v(xmacro.xarray.xcell_0_6.nq) v(xmacro.xarray.xcell_0_7.q) v(xmacro.xarray.xcell_0_7.nq) v(xmacro.xarray.xcell_0_8.q) v(xmacro.xarray.xcell_0_8.nq) v(xmacro.xarray.xcell_0_9.q) v(xmacro.xarray.xcell_0_9.nq) v(xmacro.xarray.xcell_0_10.q) v(xmacro.xarray.xcell_0_10.nq) v(xmacro.xarray.xcell_0_11.q) v(xmacro.xarray.xcell_0_11.nq) v(xmacro.xarray.xcell_0_12.q) v(xmacro.xarray.xcell_0_12.nq) v(xmacro.xarray.xcell_0_13.q) v(xmacro.xarray.xcell_0_13.nq) v(xmacro.xarray.xcell_0_14.q) v(xmacro.xarray.xcell_0_14.nq) v(xmacro.xarray.xcell_0_15.q) v(xmacro.xarray.xcell_0_15.nq)
 .save v(xmacro.xarray.xcell_1_0.q) v(xmacro.xarray.xcell_1_0.nq) v(xmacro.xarray.xcell_1_1.q) v(xmacro.xarray.xcell_1_1.nq) v(xmacro.xarray.xcell_1_2.q) v(xmacro.xarray.xcell_1_2.nq) v(xmacro.xarray.xcell_1_3.q) v(xmacro.xarray.xcell_1_3.nq) v(xmacro.xarray.xcell_1_4.q) v(xmacro.xarray.xcell_1_4.nq) v(xmacro.xarray.xcell_1_5.q) v(xmacro.xarray.xcell_1_5.nq) v(xmacro.xarray.xcell_1_6.q) v(xmacro.xarray.xcell_1_6.nq) v(xmacro.xarray.xcell_1_7.q) v(xmacro.xarray.xcell_1_7.nq) v(xmacro.xarray.xcell_1_8.q) v(xmacro.xarray.xcell_1_8.nq) v(xmacro.xarray.xcell_1_9.q) v(xmacro.xarray.xcell_1_9.nq) v(xmacro.xarray.xcell_1_10.q) v(xmacro.xarray.xcell_1_10.nq) v(xmacro.xarray.xcell_1_11.q) v(xmacro.xarray.xcell_1_11.nq) v(xmacro.xarray.xcell_1_12.q) v(xmacro.xarray.xcell_1_12.nq) v(xmacro.xarray.xcell_1_13.q) v(xmacro.xarray.xcell_1_13.nq) v(xmacro.xarray.xcell_1_14.q) v(xmacro.xarray.xcell_1_14.nq) v(xmacro.xarray.xcell_1_15.q) v(xmacro.xarray.xcell_1_15.nq)
 .save v(xmacro.xarray.xcell_2_0.q) v(xmacro.xarray.xcell_2_0.nq) v(xmacro.xarray.xcell_2_1.q) v(xmacro.xarray.xcell_2_1.nq) v(xmacro.xarray.xcell_2_2.q) v(xmacro.xarray.xcell_2_2.nq) v(xmacro.xarray.xcell_2_3.q) v(xmacro.xarray.xcell_2_3.nq) v(xmacro.xarray.xcell_2_4.q) v(xmacro.xarray.xcell_2_4.nq) v(xmacro.xarray.xcell_2_5.q) v(xmacro.xarray.xcell_2_5.nq) v(xmacro.xarray.xcell_2_6.q) v(xmacro.xarray.xcell_2_6.nq) v(xmacro.xarray.xcell_2_7.q) v(xmacro.xarray.xcell_2_7.nq) v(xmacro.xarray.xcell_2_8.q) v(xmacro.xarray.xcell_2_8.nq) v(xmacro.xarray.xcell_2_9.q) v(xmacro.xarray.xcell_2_9.nq) v(xmacro.xarray.xcell_2_10.q) v(xmacro.xarray.xcell_2_10.nq) v(xmacro.xarray.xcell_2_11.q) v(xmacro.xarray.xcell_2_11.nq) v(xmacro.xarray.xcell_2_12.q) v(xmacro.xarray.xcell_2_12.nq) v(xmacro.xarray.xcell_2_13.q) v(xmacro.xarray.xcell_2_13.nq) v(xmacro.xarray.xcell_2_14.q) v(xmacro.xarray.xcell_2_14.nq) v(xmacro.xarray.xcell_2_15.q) v(xmacro.xarray.xcell_2_15.nq)

@@ -5,13 +5,13 @@ from pathlib import Path
 import numpy as np
 
 from jacora import rawfile
+from jacora.netlists import SUPPLY_BLOCKS
 from jacora.sequence import ALL_CELLS, cell_path, power_accesses, rise_time
 
 ARRAY = "xmacro.xarray"
 RESOLVED = 0.8                   # of VDD between q and nq
 POWER_SETTLE_CYCLES = 2
 STANDBY_WINDOW = (50e-6, 90e-6)   # after the uic start has settled, see benches/leakage.sp
-BLOCKS = ("control", "decoder", "columns", "array")
 
 
 class SupplyError(ValueError):
@@ -66,19 +66,19 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     if argv[1] == "power":
-        window, sources = (rise_time(POWER_SETTLE_CYCLES), rise_time(len(power_accesses()))), ("vdd",)
+        window = (rise_time(POWER_SETTLE_CYCLES), rise_time(len(power_accesses())))
+        name, unit, scale = "supply_current", "ua", 1e6
     else:
-        window, sources = STANDBY_WINDOW, tuple(f"vdd_{block}" for block in BLOCKS)
+        window = STANDBY_WINDOW
+        name, unit, scale = "standby", "na", 1e9
+    sources = tuple(f"vdd_{block}" for block in SUPPLY_BLOCKS)
     try:
         current, unresolved, currents = supply_figures(rawfile.read(folder / "supply.raw"), *window, vdd, sources)
     except (OSError, ValueError) as error:
         sys.exit(f"supply: {error}")
-    if argv[1] == "power":
-        print(f"supply_current_ua = {current * 1e6:.6g}")
-    else:
-        print(f"standby_na = {current * 1e9:.6g}")
-        for block in BLOCKS:
-            print(f"standby_{block}_na = {currents[f'vdd_{block}'] * 1e9:.6g}")
+    print(f"{name}_{unit} = {current * scale:.6g}")
+    for block in SUPPLY_BLOCKS:
+        print(f"{name}_{block}_{unit} = {currents[f'vdd_{block}'] * scale:.6g}")
     print(f"unresolved_cells = {unresolved}")
 
 

@@ -15,7 +15,13 @@ xclk3 clk_p clk_b VDD VSS sg13g2_inv_1
 * open. EN and WE stay on the plain clock, because gating them by WDEN closes
 * a loop through the write enables that the operating point does not solve.
 xhold wden_b WDEN VDD VSS sg13g2_inv_1
-xclkd clk_d clk_b wden_b VDD VSS sg13g2_nand2_2
+xclkd clk_d clk_b wden_b VDD VSS sg13g2_nand2_1
+
+* The D latches open only before a write. WE at the pin, set up with D,
+* gates their clock branch, so a read cycle toggles neither the branch nor
+* the latched data.
+xwopen write_open wden_b WE VDD VSS sg13g2_and2_1
+xclkw clk_w clk_b write_open VDD VSS sg13g2_nand2_2
 
 * INPUT LATCHES
 * Every latch is transparent while its gate is low and holds through the access phase.
@@ -25,22 +31,22 @@ xla0 AL0 A0 clk_d VDD VDD VSS sg13g2_dllrq_1
 xla1 AL1 A1 clk_d VDD VDD VSS sg13g2_dllrq_1
 xla2 AL2 A2 clk_d VDD VDD VSS sg13g2_dllrq_1
 xla3 AL3 A3 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld0 DL0 D0 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld1 DL1 D1 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld2 DL2 D2 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld3 DL3 D3 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld4 DL4 D4 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld5 DL5 D5 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld6 DL6 D6 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld7 DL7 D7 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld8 DL8 D8 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld9 DL9 D9 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld10 DL10 D10 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld11 DL11 D11 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld12 DL12 D12 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld13 DL13 D13 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld14 DL14 D14 clk_d VDD VDD VSS sg13g2_dllrq_1
-xld15 DL15 D15 clk_d VDD VDD VSS sg13g2_dllrq_1
+xld0 DL0 D0 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld1 DL1 D1 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld2 DL2 D2 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld3 DL3 D3 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld4 DL4 D4 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld5 DL5 D5 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld6 DL6 D6 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld7 DL7 D7 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld8 DL8 D8 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld9 DL9 D9 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld10 DL10 D10 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld11 DL11 D11 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld12 DL12 D12 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld13 DL13 D13 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld14 DL14 D14 clk_w VDD VDD VSS sg13g2_dllrq_1
+xld15 DL15 D15 clk_w VDD VDD VSS sg13g2_dllrq_1
 
 * ACCESS PHASE
 xact act_b clk_p en_l VDD VSS sg13g2_nand2_1
@@ -53,10 +59,17 @@ xwrn wr_b start we_l VDD VSS sg13g2_nand2_1
 xchain start sae_tap cd_end VDD VSS jacora_replica_chain
 
 * READ ENABLES
-xrden RDEN rd_b VDD VSS sg13g2_inv_2
+* SAE is the replica tap gated with the read phase and holds until CLK
+* falls. RDEN, and with it RWL, ends once SAE has fired, so the read
+* bitline stops discharging while the sense amplifier resolves on the split
+* that the bitlines hold. RDEN keeps its own gate from start, because one
+* more stage or a series pull-up before it delays RWL and costs split at SAE.
+xread read rd_b VDD VSS sg13g2_inv_1
 xpre PRE_B rd_b VDD VSS sg13g2_inv_2
-xsaeg sae_n sae_tap RDEN VDD VSS sg13g2_nand2_1
+xsaeg sae_n sae_tap read VDD VSS sg13g2_nand2_1
 xsae SAE sae_n VDD VSS sg13g2_inv_4
+xrdenb rden_b start we_b sae_n VDD VSS sg13g2_nand3_1
+xrden RDEN rden_b VDD VSS sg13g2_inv_2
 
 * WRITE ENABLES
 * WREN is set once CDEN is up and held until the access phase ends, so that
@@ -79,7 +92,8 @@ xwwlb wwl_replica_b wwl_replica VDD VSS sg13g2_inv_1
 xwden WDEN wr_b wwl_replica_b VDD VSS sg13g2_nand2_2
 
 * WIRE LOADS
-xcw1 clk_d VSS cparasitic C=3f
+xcw1 clk_w VSS cparasitic C=3f
+xcw10 clk_d VSS cparasitic C=1f
 xcw9 clk_i VSS cparasitic C=1f
 xcw7 clk_p VSS cparasitic C=1f
 xcw2 start VSS cparasitic C=1f

@@ -2,7 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from jacora.sequence import (SOURCE_EDGE, USER_HOLD, USER_SETUP, array_read, checkerboard, pattern_accesses, SEQUENCES,
+from jacora.netlists import NETLISTS
+from jacora.sequence import (SOURCE_EDGE, USER_HOLD, USER_SETUP, array_read, checkerboard, core_read, pattern_accesses, SEQUENCES,
                              pin_waveforms, rise_time, stimulus, checked_cells)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,9 +48,8 @@ def test_checked_cells_are_word_15_and_column_15():
 
 
 def test_committed_netlists_match_their_generator(tmp_path):
-    subprocess.run([sys.executable, str(ROOT / "spice" / "gen_netlists.py"), str(tmp_path)],
-                   check=True)
-    for name in ("jacora_array", "jacora_array_pattern", "jacora_macro"):
+    subprocess.run([sys.executable, "-m", "jacora.netlists", str(tmp_path)], check=True, cwd=ROOT)
+    for name in NETLISTS:
         generated = (tmp_path / f"{name}.spice").read_text()
         assert generated == (ROOT / "spice" / f"{name}.spice").read_text(), name
 
@@ -72,6 +72,17 @@ def test_array_read_leaves_the_read_lines_to_the_deck():
     instance = text.splitlines()[1].split()
     assert instance[:4] == ["xa", "vdd", "0", "wwl0"] and instance[-1] == "jacora_array"
 
+
+def test_core_read_starts_every_latch_at_the_inverse_of_its_read():
+    text = core_read("xc")
+    states = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert len(states) == 256 + 16
+    assert ".ic v(xc.xarray_xcell_15_15_q)=0 v(xc.xarray_xcell_15_15_nq)={vdd}" in text
+    assert ".ic v(xc.xarray_xcell_15_14_q)={vdd}" in text
+
+    # word 15 holds 0x5555, so Q15 reads 0 and starts at 1, Q14 the other way
+    assert ".ic v(xc.xsense_15_latch)={vdd} v(xc.xsense_15_latch_b)=0" in text
+    assert ".ic v(xc.xsense_14_latch)=0 v(xc.xsense_14_latch_b)={vdd}" in text
 
 def source_edges(text, name):
     """Mid-points (s) of the level changes of one PWL source in a stimulus file."""

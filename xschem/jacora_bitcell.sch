@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 220 0 1 {name=l25 lab=q}
 C {lab_pin.sym} -20 250 0 0 {name=l26 lab=CDB}
 C {lab_pin.sym} 20 250 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 280 0 1 {name=l28 lab=qc}
-T {R_TG x C_M near 50 ps at ss} -80 290 0 0 0.2 0.2 {}
+T {R_TG x C_M at the trip point: 349 ps tt, 9.3 ns ss (model, extracted cell)} -80 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=TP1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l29 lab=q}
 C {lab_pin.sym} -20 400 0 0 {name=l30 lab=CD}
