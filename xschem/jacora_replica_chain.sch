@@ -77,13 +77,6 @@ C {lab_pin.sym} 1480 0 0 0 {name=l46 lab=n5}
 C {lab_pin.sym} 1520 0 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1520 30 0 1 {name=l48 lab=VSS}
 T {as MN5} 1420 40 0 0 0.2 0.2 {}
-T {WIRE LOADS} 0 140 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=CWSAE model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 220 0 1 {name=l49 lab=SAE}
-C {lab_pin.sym} 0 280 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 250 0 0 {name=CWCD model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 100 220 0 1 {name=l51 lab=CD_END}
-C {lab_pin.sym} 100 280 0 1 {name=l52 lab=VSS}
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=START}
 C {iopin.sym} -300 -180 0 1 {name=p2 lab=SAE}
 C {iopin.sym} -300 -160 0 1 {name=p3 lab=CD_END}

@@ -176,20 +176,6 @@ C {lab_pin.sym} 4080 0 0 0 {name=l110 lab=cd_p}
 C {lab_pin.sym} 4120 0 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 4120 30 0 1 {name=l112 lab=VSS}
 T {strong: the CDB twin of MCDP} 4020 40 0 0 0.2 0.2 {}
-T {WIRE LOADS} 0 140 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 220 0 1 {name=l113 lab=wwl_n}
-C {lab_pin.sym} 0 280 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 250 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 100 220 0 1 {name=l115 lab=rwl_n}
-C {lab_pin.sym} 100 280 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 250 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 200 220 0 1 {name=l117 lab=cd_n}
-C {lab_pin.sym} 200 280 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 300 220 0 1 {name=l119 lab=cd_p}
-C {lab_pin.sym} 300 280 0 1 {name=l120 lab=VSS}
-T {the row lines carry their wire in the array, about 1 fF a cell} 0 300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=SELA}
 C {iopin.sym} -300 -180 0 1 {name=p2 lab=SELB}
 C {iopin.sym} -300 -160 0 1 {name=p3 lab=WREN}
