@@ -257,6 +257,233 @@ def array(cell):
     return top
 
 
+# PERIPHERY DEVICES
+# The row driver and the replica chain are drawn as rows of vertical gates at
+# the array's row height: NMOS above the VSS rail, PMOS below the VDD rail
+# and every gate contacted in the gap between them. A contact column sits
+# 0.35 um from its gate's edge, which leaves room for a via on the gate's
+# Metal1 and one on the column beside it at the same height.
+N_BOTTOM = 0.5
+P_TOP = 3.9
+WELL_BOTTOM = 2.55
+PAD_Y = 2.15
+GATE_SPACE = 0.35
+
+# Metal2 tracks of the row driver. cd_n shares the CDB track left of the
+# CDB driver, and cd_p the wwl_n track right of the WWL driver.
+TRACKS = {"WWL": 0.405, "SELA": 0.815, "SELB": 1.315, "RWL": 1.725,
+          "wwl_n": 2.135, "rwl_n": 2.545, "CDB": 2.955, "CD": 3.71,
+          "cd_n": 2.955, "cd_p": 2.135}
+
+
+# The Metal1 endcap runs along the column and the Metal2 endcap along the
+# track, except next to the VSS rail, where the Metal1 endcap turns sideways.
+def via_pad(cell, x, y):
+    if y < 0.5:
+        box(cell, "Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    else:
+        box(cell, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    via(cell, "Via1", x, y)
+    box(cell, "Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+
+def contact_rows(bottom, width):
+    count = max(1, int((width - 0.30) / 0.34 + 1e-9) + 1)
+    first = bottom + width / 2 - 0.17 * (count - 1)
+    return [first + 0.34 * index for index in range(count)]
+
+
+def gate_group(cell, x, gates, contacts):
+    """Draw one diffusion group. gates: (lp, wp, ln, wn, via_y) for each gate,
+    with a zero width for a missing device and via_y the track of the gate's
+    net or None. contacts: (p, n) for each contact column, each None, "rail",
+    "join" or the y of a via on that column; a column with two equal entries
+    joins the PMOS and NMOS drains. Returns the x of every contact column and gate."""
+    columns, centres = [x], []
+    for lp, wp, ln, wn, via_y in gates:
+        length = max(lp if wp else 0, ln if wn else 0)
+        centres.append(columns[-1] + GATE_SPACE + length / 2)
+        columns.append(centres[-1] + length / 2 + GATE_SPACE)
+
+    # DIFFUSION AND GATES
+    for index, (lp, wp, ln, wn, via_y) in enumerate(gates):
+        left, right, centre = columns[index] - 0.15, columns[index + 1] + 0.15, centres[index]
+        pad = max(0.3, lp if wp else 0, ln if wn else 0)
+        box(cell, "GatPoly", centre - pad / 2, PAD_Y - 0.15, centre + pad / 2, PAD_Y + 0.15)
+        contact(cell, centre, PAD_Y)
+        if wp:
+            box(cell, "Activ", left, P_TOP - wp, right, P_TOP)
+            box(cell, "GatPoly", centre - lp / 2, PAD_Y, centre + lp / 2, P_TOP + 0.18)
+        if wn:
+            box(cell, "Activ", left, N_BOTTOM, right, N_BOTTOM + wn)
+            box(cell, "GatPoly", centre - ln / 2, N_BOTTOM - 0.18, centre + ln / 2, PAD_Y)
+        low, high = PAD_Y - 0.225, PAD_Y + 0.225
+        if via_y is not None:
+            low, high = min(low, via_y - 0.145), max(high, via_y + 0.145)
+            via_pad(cell, centre, via_y)
+        box(cell, "Metal1", centre - 0.105, low, centre + 0.105, high)
+
+    # CONTACT COLUMNS
+    for index, (p_role, n_role) in enumerate(contacts):
+        column = columns[index]
+        near = [gates[i] for i in (index - 1, index) if 0 <= i < len(gates)]
+        spans = []
+        for role, widths, rail in ((p_role, [g[1] for g in near if g[1]], HEIGHT),
+                                   (n_role, [g[3] for g in near if g[3]], 0.0)):
+            if role is None or not widths:
+                continue
+            width = min(widths)
+            bottom = P_TOP - width if rail else N_BOTTOM
+            rows = contact_rows(bottom, width)
+            for y in rows:
+                contact(cell, column, y)
+            low, high = rows[0] - 0.13, rows[-1] + 0.13
+            if role == "rail":
+                low, high = min(low, rail - 0.12), max(high, rail + 0.12)
+            elif role != "join":
+                low, high = min(low, role - 0.105), max(high, role + 0.105)
+            spans.append((low, high, role))
+        if len(spans) == 2 and spans[0][2] == spans[1][2] != "rail":
+            spans = [(min(spans[0][0], spans[1][0]), max(spans[0][1], spans[1][1]), spans[0][2])]
+        for low, high, role in spans:
+            box(cell, "Metal1", column - 0.08, low, column + 0.08, high)
+        for role in {span[2] for span in spans if span[2] not in ("rail", "join")}:
+            via_pad(cell, column, role)
+    return columns, centres
+
+
+def track(cell, y, x0, x1):
+    box(cell, "Metal2", x0 - 0.145, y - 0.1, x1 + 0.145, y + 0.1)
+
+
+def supply(cell, width, vdd_end):
+    """Rails, substrate and well ties, N-well and pSD of a row of gates."""
+    box(cell, "Metal1", 0.0, -0.12, width, 0.12)
+    box(cell, "Metal1", 0.0, HEIGHT - 0.12, vdd_end, HEIGHT + 0.12)
+    box(cell, "Activ", 0.3, -0.15, width - 0.3, 0.15)
+    box(cell, "pSD", 0.02, -0.18, width - 0.1, 0.18)
+    box(cell, "Activ", 0.3, HEIGHT - 0.15, vdd_end - 0.3, HEIGHT + 0.15)
+    box(cell, "NWell", 0.0, WELL_BOTTOM, width, HEIGHT + 0.39)
+    x = 0.45
+    while x < width - 0.5:
+        contact(cell, x, 0.0)
+        if x < vdd_end - 0.55:
+            contact(cell, x, HEIGHT)
+        x += 0.5
+
+
+# ROW DRIVER
+# Three NAND3 selects on the left, then the WWL, RWL, CD, CD inverter and
+# CDB drivers. Each output leaves on its row line's Metal2 track, so no
+# other net may use that track to the right of its driver. SELA and SELB
+# enter at the left edge on Metal2, and WREN, RDEN and CDEN come down on
+# Metal3 straight onto their gates.
+def row_driver():
+    cell = layout.create_cell("jacora_row_driver")
+    select = 0.13, 0.3, 0.13, 0.6
+    x = 1.5
+    enables, outputs, selects = {}, {}, {}
+    for enable, output in (("WREN", "wwl_n"), ("RDEN", "rwl_n"), ("CDEN", "cd_n")):
+        out_y = TRACKS[output]
+        gates = [select + (TRACKS["SELB"],), select + (TRACKS["SELA"],), select + (TRACKS["RWL"],)]
+        contacts = [("rail", "rail"), (out_y, None), ("rail", None), (out_y, out_y)]
+        columns, centres = gate_group(cell, x, gates, contacts)
+        enables[enable] = centres[2]
+        selects.update(SELB=centres[0], SELA=centres[1])
+        outputs[output] = (columns[1], out_y)
+        x = columns[-1] + 0.6
+
+    # DRIVERS
+    ends = {}
+    columns, centres = gate_group(cell, x, [(0.2, 1.0, 0.13, 0.5, TRACKS["wwl_n"])] * 2,
+                                  [(TRACKS["WWL"],) * 2, ("rail", "rail"), (TRACKS["WWL"],) * 2])
+    track(cell, TRACKS["wwl_n"], outputs["wwl_n"][0], centres[-1])
+    ends["WWL"] = columns[0]
+    x = columns[-1] + 0.6
+
+    columns, centres = gate_group(cell, x, [(0.13, 1.0, 0.13, 0.5, TRACKS["rwl_n"])] * 2,
+                                  [(TRACKS["RWL"],) * 2, ("rail", "rail"), (TRACKS["RWL"],) * 2])
+    track(cell, TRACKS["rwl_n"], outputs["rwl_n"][0], centres[-1])
+    ends["RWL"] = columns[0]
+    x = columns[-1] + 0.6
+
+    # MCDN stays one finger of 0.3 by 0.6 um, since two narrow fingers would
+    # not simulate as the schematic's device. The second PMOS finger has no
+    # NMOS below it.
+    columns, centres = gate_group(cell, x, [(0.2, 1.0, 0.6, 0.3, TRACKS["cd_n"]),
+                                            (0.2, 1.0, 0.6, 0.0, TRACKS["cd_n"])],
+                                  [(TRACKS["CD"],) * 2, ("rail", "rail"), (TRACKS["CD"], None)])
+    ends["CD"] = columns[0]
+    x = columns[-1] + 0.6
+
+    columns, centres = gate_group(cell, x, [(0.2, 0.6, 0.13, 0.4, TRACKS["cd_n"])],
+                                  [("rail", "rail"), (TRACKS["cd_p"],) * 2])
+    track(cell, TRACKS["cd_n"], outputs["cd_n"][0], centres[0])
+    cd_p = columns[1]
+    x = columns[-1] + 0.6
+
+    columns, centres = gate_group(cell, x, [(0.3, 0.3, 0.13, 1.0, TRACKS["cd_p"])],
+                                  [("rail", "rail"), (TRACKS["CDB"],) * 2])
+    track(cell, TRACKS["cd_p"], cd_p, centres[0])
+    ends["CDB"] = columns[1]
+    width = round(columns[-1] + 0.6, 2)
+
+    # OUTPUTS, INPUTS AND STRAPS
+    for name, start in ends.items():
+        y = TRACKS[name]
+        box(cell, "Metal2", start - 0.145, y - 0.1, width, y + 0.1)
+        label(cell, "Metal2", name, width - 0.2, y - 0.1, width, y + 0.1)
+    for name in ("SELA", "SELB"):
+        y = TRACKS[name]
+        box(cell, "Metal2", 0.0, y - 0.1, selects[name] + 0.145, y + 0.1)
+        label(cell, "Metal2", name, 0.0, y - 0.1, 0.2, y + 0.1)
+    for name, x in enables.items():
+        y = TRACKS["RWL"]
+        box(cell, "Metal2", x - 0.36, y - 0.1, x + 0.36, y + 0.1)
+        via(cell, "Via2", x, y)
+        box(cell, "Metal3", x - 0.1, 0.0, x + 0.1, HEIGHT)
+        label(cell, "Metal3", name, x - 0.1, 0.0, x + 0.1, 0.2)
+
+    # Each strap runs past its rail's via stack to give Metal3 its endcap.
+    for name, x, y, low, high in (("VSS", 0.4, 0.0, -0.145, HEIGHT), ("VDD", 1.0, HEIGHT, 0.0, HEIGHT + 0.145)):
+        via(cell, "Via1", x, y)
+        box(cell, "Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        via(cell, "Via2", x, y)
+        box(cell, "Metal3", x - 0.1, low, x + 0.1, high)
+        label(cell, "Metal1", name, 0.0, y - 0.12, 0.2, y + 0.12)
+    supply(cell, width, width - 0.3)
+    box(cell, "pSD", 0.02, P_TOP - 1.0 - 0.3, width - 0.1, P_TOP + 0.3)
+    return cell
+
+
+# REPLICA CHAIN
+# Six inverters in a row, each output carried to the next gate on Metal1
+# across the gap, where no source strap reaches.
+def replica_chain():
+    cell = layout.create_cell("jacora_replica_chain")
+    x = 0.5
+    outputs = []
+    for stage in range(6):
+        length = 1.0 if stage >= 4 else 0.2
+        columns, centres = gate_group(cell, x, [(length, 0.3, length, 0.3, None)],
+                                      [("rail", "rail"), ("join", "join")])
+        if outputs:
+            box(cell, "Metal1", outputs[-1][0] - 0.08, PAD_Y - 0.105, centres[0], PAD_Y + 0.105)
+        else:
+            label(cell, "Metal1", "START", centres[0] - 0.08, PAD_Y - 0.08, centres[0] + 0.08, PAD_Y + 0.08)
+        outputs.append((columns[1], centres[0]))
+        x = columns[-1] + 0.6
+    width = round(x, 2)
+    for name, stage in (("SAE", 3), ("CD_END", 5)):
+        column = outputs[stage][0]
+        label(cell, "Metal1", name, column - 0.08, 2.9, column + 0.08, 3.1)
+    supply(cell, width, width)
+    box(cell, "pSD", 0.02, P_TOP - 0.3 - 0.3, width - 0.1, P_TOP + 0.3)
+    label(cell, "Metal1", "VSS", 0.0, -0.12, 0.2, 0.12)
+    label(cell, "Metal1", "VDD", 0.0, HEIGHT - 0.12, 0.2, HEIGHT + 0.12)
+    return cell
+
+
 # OUTPUT
 # Each drawn cell goes to a GDS of its own, holding it and its subcells.
 folder = globals().get("output", "build/gds")
@@ -272,3 +499,5 @@ def save(cell):
 bitcell_cell = bitcell()
 save(bitcell_cell)
 save(array(bitcell_cell))
+save(row_driver())
+save(replica_chain())
