@@ -379,3 +379,60 @@ Model clipped past the sweep
 - Fix: the sweeps run from 0.6 V below ground to 1.2 V above VDD and are
   continued straight past their edges, and the latch is swept with the plates
   floating.
+
+Row driver gates too close to the implant edges
+-----------------------------------------------
+
+- Seen: the first DRC of the drawn row driver failed pSD.i on 23 PMOS gates
+  and pSD.j on 16 NMOS gates (``signoff run signoff/row_driver.toml --only
+  drc,lvs``).
+- Cause: pSD enclosed the PMOS gates by the 0.18 um that it gives an Activ
+  edge, and the substrate tie's pSD stood 0.24 um from the NMOS gates. Both
+  rules ask 0.30 um of a gate.
+- Fix: the PMOS diffusion ends at y = 3.9 and the NMOS diffusion starts at
+  y = 0.5, with pSD 0.30 um past the PMOS gates. The N-well edge moved down
+  to y = 2.55 to keep its 0.31 um around the 1 um PMOS fingers.
+
+Via pads reaching into the next track
+-------------------------------------
+
+- Seen: the same run failed M2.b at 16 places, M1.b at the two WWL vias,
+  M3.c1 at both supply straps and NW.e at the left end of the well tie.
+- Cause: every Via1 pad had its Metal2 endcap across the track, 0.145 um
+  from the via's centre, so it came within 0.165 um of the next track. The
+  WWL vias (y = 0.405) had their Metal1 endcap downwards, 0.14 um from the
+  VSS rail. The Metal3 straps ended on their rail vias, and the well tie
+  began 0.2 um from the well's edge.
+- Fix: the Metal2 endcap runs along the track and, next to the VSS rail,
+  the Metal1 endcap runs sideways. Each strap runs 0.145 um past its via,
+  and the ties start 0.3 um in. DRC and LVS then passed, and so did the
+  kit's three decks on a trial placement of row 0 and a mirrored row 1 at
+  the array's left edge.
+
+Extracted replica chain slower than its schematic
+-------------------------------------------------
+
+- Seen: START to SAE took 0.426 ns at ss on the extracted chain against
+  0.347 ns on the schematic, and 0.251 against 0.214 ns at fs
+  (``signoff sim signoff/replica_chain.toml replica_chain``, with and
+  without ``--schematic``). CD_END came 0.15 ns later at ss.
+- Cause: each drain has 0.5 um of diffusion beyond its gate, which leaves
+  room for the vias, so the extraction gives it 0.15 um2 of junction. The
+  wiring adds 5.9 fF over the six stages, where the schematic carried
+  0.5 fF on SAE and on CD_END.
+- Fix: none needed. The split at SAE rose with the delay, from 109.7 mV
+  with the schematic chain and row driver to 115.4 mV with the extracted
+  ones at ss, and read_margin's CLK to Q grew from 2.116 to 2.219 ns
+  (``signoff sim signoff/jacora.toml read_margin --corner ss``).
+
+Early SAE tap no longer simulated
+---------------------------------
+
+- Seen: once the replica chain had its layout key, ``sae_tap_early``
+  patched only the schematic, which the macro's benches no longer simulate.
+- Cause: a cell with a layout key is simulated from its extracted GDS, even
+  where LVS fails.
+- Fix: the patch moves the SAE label two stages early in the layout script
+  as well, and its build remakes the GDS. A patched copy read a split of
+  21.9 mV at ff against the 72 mV row (``signoff sim signoff/jacora.toml
+  read_margin --corner ff``, extracted chain).

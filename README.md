@@ -4,7 +4,7 @@ Jacora is a soft-error-hardened 16-word by 16-bit configuration SRAM macro on IH
 
 The gates conduct in standby and open for a write. The write drivers flip the latch with the capacitor cut off, the replica chain then reconnects the capacitor while WWL is still high, and the drivers rewrite the cell with the capacitor attached. Reads use a separate two-transistor stack on each storage node and a StrongARM sense amplifier per column, so a read never disturbs the latch. A write ends with WWL first, then the write drivers let go, and only then do the address and data latches pass the next cycle's inputs.
 
-The bitcell is drawn with its 3.0 um MIM above it, and one KLayout script tiles it into the 16 by 16 array. Both pass the kit's DRC and LVS in their own configurations, and every bench simulates the extracted cell. The periphery (control, decoder, columns) is still schematic and SPICE. A March C- controller in SystemVerilog sits in front of the macro, and a model computes the critical charge from block simulations of the extracted cell. `doc/datasheet.rst` is the datasheet.
+The bitcell is drawn with its 3.0 um MIM above it, and one KLayout script tiles it into the 16 by 16 array. Both pass the kit's DRC and LVS in their own configurations, and every bench simulates the extracted cell. The row driver and the replica chain are drawn by the same script and simulated from their extractions as well. The rest of the periphery (control, predecode, columns) is still schematic and SPICE. A March C- controller in SystemVerilog sits in front of the macro, and a model computes the critical charge from block simulations of the extracted cell. `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
@@ -37,7 +37,7 @@ With TEST low the controller's mux passes the user pins to the macro combination
 
 ## Results
 
-Every figure below comes from the CI run of this landing (`signoff run` on each configuration in `signoff/`, ngspice 45 with the kit's PSP models), unless its run says otherwise. "Extracted" means the bitcell or the array simulated from its drawn GDS, with capacitance extracted by signoff. The periphery in the macro's benches is always schematic, which is why signoff prints those rows as met on the schematic. The pattern runs the synthesised controller in front of the macro, in the kit's cells at transistor level.
+Every figure below comes from the CI run of this landing (`signoff run` on each configuration in `signoff/`, ngspice 45 with the kit's PSP models), unless its run says otherwise. "Extracted" means the bitcell or the array simulated from its drawn GDS, with capacitance extracted by signoff. The periphery in the macro's benches was schematic in that run, which is why signoff prints those rows as met on the schematic. Since then the row driver and the replica chain are extracted in every bench, and the figures that moved are given under Layout. The pattern runs the synthesised controller in front of the macro, in the kit's cells at transistor level.
 
 | Row | Limit | Figure | Worst corner | Run |
 |---|---|---|---|---|
@@ -91,8 +91,19 @@ The stretch leakage row is missed by 2.5 times. `doc/leakage.rst` gives the brea
 |---|---|---|
 | jacora_bitcell | 6.4 by 4.5 um pitch | 28.8 um2 a cell (32.5 um2 as signoff measures the drawn outline, with the shared ties and the N-well overhang) |
 | jacora_array | 104.0 by 72.24 um with the rail straps | 7525 um2 |
+| jacora_row_driver | 21.33 by 4.5 um row pitch | 96.0 um2 a row (108.4 um2 as signoff measures it, with the well and ties past the rails) |
+| jacora_replica_chain | 11.1 by 4.5 um | 50.0 um2 (56.3 um2 as signoff measures it) |
 
 The q side of the cell is drawn once and mirrored about the centre line. Rails and ties are on Metal1 at the cell's edges, row lines on Metal2 and bitlines on Metal3. Metal5 is the nqc plate, and TopMetal1 comes down from the top plate (qc) to a Metal5 island beside it. Odd rows and columns of the array are mirrored. `doc/bitcell_layout.png` and `doc/array_corner.png` are drawn from the GDS by `make plots` (`layout/plot_layout.py`).
+
+The row driver sits left of the array at its row pitch, with odd rows mirrored like the array's. Its three NAND3 selects come first, then the WWL, RWL, CD and CDB drivers, each a row of vertical gates with the NMOS above the VSS rail and the PMOS below the VDD rail. SELA and SELB enter on Metal2 at its left edge, WREN, RDEN and CDEN run through it on Metal3, and the four row lines leave on Metal2 at the array's track offsets. The replica chain is the same kind of row, six inverters long. Both pass DRC, LVS and their rows at every corner in their own configurations (`signoff/row_driver.toml`, `signoff/replica_chain.toml`), and the kit's decks find nothing on a trial placement of two mirrored row drivers at the array's left edge.
+
+| Row | Limit | Figure | Worst corner | Run |
+|---|---|---|---|---|
+| WREN to WWL at 0.9 VDD, row of 16 extracted cells (our row) | at most 1 ns | 0.663 ns (tt 0.525) | ss | row_driver, every corner, extracted driver and cells |
+| START to SAE (our row) | 0.2 to 1 ns | 0.252 to 0.426 ns (tt 0.314) | fs, ss | replica_chain, every corner, extracted chain |
+
+With the extracted row driver and chain, read_margin gave a split at SAE of 115.4 mV at ss and 337.2 mV at tt, against 109.7 and 313.0 mV with their schematics in the same runs on this machine. The write slack was 4.75 ns at ss (4.96 with the schematics) and read_margin's CLK to Q 2.22 ns at ss (2.12). The extracted chain is about a fifth slower than its schematic (`doc/failures.rst`).
 
 The extracted cell carries its share of every line. On the extracted array each line is within 10 % of sixteen times the cell's share (WWL 39.7 against 36.1 fF, RWL 29.0 against 29.7, CD 22.5 against 21.9, CDB 38.2 against 38.5, WBL 18.6 against 18.6, RBL 15.3 against 14.8 fF), so the pattern, power and leakage benches carry the array's loads through the extracted cells, and the array's estimated wire loads are gone.
 
