@@ -76,7 +76,7 @@ The strike on q is the worse polarity at every corner but sf, where the strike o
 Every planted fault is caught in CI:
 
 - `tg_gate_cd` (TN1's gate contacted to CD in the layout script, GDS rebuilt): qcrit_ratio falls to 0.977 at fs, 1.068 at tt, 1.087 at ss and 1.140 at ff. At sf the fast PMOS alone carries q to the capacitor and the ratio stays at 1.742, so the fault fails four of the five corners.
-- `sae_tap_early` (SAE tapped two replica stages early): the split at SAE falls to 0.12 mV at ss and stays below 72 mV at all five corners, 56.8 mV at most (ff).
+- `sae_tap_early` (SAE tapped two replica stages early): on the schematic chain the split at SAE fell to 0.12 mV at ss and stayed below 72 mV at all five corners, 56.8 mV at most (ff). The chain is now drawn, so the fault moves the SAE label in the layout script as well, and a patched copy gave 21.9 mV at ff with the extracted chain (read_margin at ff only).
 - `mim_edge` (the MIM moved to within the MIM space of the tile edge): DRC of the array fails on MIM.b.
 - `tg_gate_cd_model` (the same gate-polarity slip, run through the model): the model's ratio falls to 0.977 at fs and fails `model_ratio_q` at four of the five corners. At sf it gives 1.742, for the same reason as above.
 - `march_skip_read` (the down r0 w1 element of the controller loses its read): the controller's bench counts 2050 failed checks, because every run now takes 144 operations. March C- reads each single-cell fault in two elements, so the detected fraction stays at 100 %, and the sequence check catches the fault.
