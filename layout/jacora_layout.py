@@ -257,6 +257,83 @@ def array(cell):
     return top
 
 
+# PRECHARGE
+# Drawn as column 0 from y = 0 (its VDD rail) up to the array's edge at
+# PRECHARGE_HEIGHT. Its top carries no rail of its own, because the array's VSS
+# rail and the bottom row's ties and read stacks already reach 0.18 um below
+# the array. The N-well stops 0.6 um short of that edge for the same reason.
+PRECHARGE_HEIGHT = 2.2
+LINES = {"RBLB": 0.85, "WBL": 1.75, "WBLB": WIDTH - 1.75, "RBL": WIDTH - 0.85}
+
+
+def mirrored_box(cell, name, x0, y0, x1, y1):
+    box(cell, name, x0, y0, x1, y1)
+    box(cell, name, WIDTH - x1, y0, WIDTH - x0, y1)
+
+
+def precharge():
+    cell = layout.create_cell("jacora_precharge")
+    top = PRECHARGE_HEIGHT
+
+    # chargers, gates across the column
+    for name, x0, x1 in (("RBLB", 0.35, 1.35), ("RBL", WIDTH - 1.35, WIDTH - 0.35)):
+        box(cell, "Activ", x0, 0.45, x1, 1.26)
+        for x in (x0 + 0.15, x0 + 0.5, x0 + 0.85):
+            contact(cell, x, 0.60)
+            contact(cell, x, 1.11)
+        box(cell, "Metal1", x0 + 0.02, -0.12, x1 - 0.02, 0.73)
+        box(cell, "Metal1", x0 + 0.02, 0.98, x1 - 0.02, 1.24)
+    mirrored_box(cell, "pSD", 0.0, 0.27, 1.65, 1.44)
+
+    # equaliser, RBLB below its gate and RBL above
+    box(cell, "Activ", CENTRE - 0.25, 0.45, CENTRE + 0.25, 1.26)
+    box(cell, "pSD", CENTRE - 0.55, 0.27, CENTRE + 0.55, 1.44)
+    for y in (0.60, 1.11):
+        contact(cell, CENTRE, y)
+        box(cell, "Metal1", CENTRE - 0.15, y - 0.15, CENTRE + 0.15, y + 0.15)
+        via(cell, "Via1", CENTRE, y)
+
+    # gates, contacted on both sides of the equaliser
+    box(cell, "GatPoly", 0.17, 0.79, WIDTH - 0.17, 0.92)
+    for x in (2.15, WIDTH - 2.15):
+        box(cell, "GatPoly", x - 0.065, 0.79, x + 0.065, 1.75)
+        box(cell, "GatPoly", x - 0.15, 1.45, x + 0.15, 1.75)
+        contact(cell, x, 1.60)
+        box(cell, "Metal1", x - 0.15, 1.45, x + 0.15, 1.75)
+        via(cell, "Via1", x, 1.60)
+    box(cell, "Metal2", 0.0, 1.50, WIDTH, 1.70)                         # PRE_B
+
+    # well and its ties under the gate contacts
+    box(cell, "NWell", 0.0, 0.0, WIDTH, 1.60)
+    for x in (2.15, WIDTH - 2.15):
+        box(cell, "Activ", x - 0.25, 0.28, x + 0.25, 0.58)
+        contact(cell, x, 0.43)
+        box(cell, "Metal1", x - 0.1, -0.12, x + 0.1, 0.56)
+    box(cell, "Metal1", 0.0, -0.12, WIDTH, 0.12)                        # VDD
+
+    # bitlines, RBLB to the equaliser's lower side and RBL to its upper side
+    for name, x in LINES.items():
+        bottom = 0.0
+        if name in ("RBLB", "RBL"):
+            bottom = 0.45 if name == "RBLB" else 0.96
+            via(cell, "Via1", x, 1.11)
+            via(cell, "Via2", x, 1.11)
+            box(cell, "Metal2", x - 0.15, 0.96, x + 0.15, 1.26)
+        box(cell, "Metal3", x - 0.1, bottom, x + 0.1, top)
+    via(cell, "Via2", LINES["RBLB"], 0.60)
+    box(cell, "Metal2", LINES["RBLB"] - 0.15, 0.50, CENTRE + 0.15, 0.70)
+    box(cell, "Metal2", LINES["RBLB"] - 0.15, 0.50, LINES["RBLB"] + 0.15, 1.26)
+    box(cell, "Metal2", CENTRE - 0.15, 1.01, LINES["RBL"] + 0.15, 1.21)
+
+    # LABELS
+    label(cell, "Metal1", "VDD", 0.0, -0.12, 0.2, 0.12)
+    label(cell, "Metal2", "PRE_B", 0.0, 1.50, 0.2, 1.70)
+    for name in ("RBLB", "RBL"):
+        x = LINES[name]
+        label(cell, "Metal3", name, x - 0.1, top - 0.2, x + 0.1, top)
+    return cell
+
+
 # OUTPUT
 # Each drawn cell goes to a GDS of its own, holding it and its subcells.
 folder = globals().get("output", "build/gds")
@@ -272,3 +349,4 @@ def save(cell):
 bitcell_cell = bitcell()
 save(bitcell_cell)
 save(array(bitcell_cell))
+save(precharge())
