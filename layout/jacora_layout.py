@@ -16,7 +16,7 @@ LAYERS = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-PIN_LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal5": 67}
+PIN_LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -334,6 +334,155 @@ def precharge():
     return cell
 
 
+# WRITE DRIVER
+# Drawn as column 0 from its VSS rail at y = 0 up to its VDD rail at
+# DRIVER_HEIGHT, which it shares with the precharge. The WBL half is drawn once
+# and mirrored for WBLB. Each half is one row of gates shared by a PMOS row
+# and an NMOS row: the NOR's two inputs, the two driver fingers and the input
+# inverter. Contacts sit on a 0.51 um pitch from the outer edge, so the WBL
+# drain lands at 1.925 and reaches its bitline through a Metal2 jog.
+DRIVER_HEIGHT = 6.5
+PITCH = 0.51
+DRIVER_CONTACTS = [0.395 + PITCH * index for index in range(6)]
+PMOS_TOP = 5.45
+NMOS_BOTTOM = 0.7
+TRACKS = {"pull": 2.05, "enable_b": 2.55, "data_b": 3.05, "D": 3.55, "WDEN": 4.05}
+
+
+def contacts(cell, x, y0, y1):
+    count = max(1, int((y1 - y0 - 0.14 + 0.18) / 0.34 + 1e-6))
+    first = (y0 + y1) / 2 - (count - 1) * 0.17
+    for index in range(count):
+        mirrored_contact(cell, x, first + index * 0.34)
+
+
+def mirrored_contact(cell, x, y):
+    mirrored_box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def mirrored_via(cell, name, x, y):
+    mirrored_box(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def gate_contact(cell, x, y):
+    box(cell, "GatPoly", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+    contact(cell, x, y)
+    box(cell, "Metal1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+    via(cell, "Via1", x, y)
+
+
+def write_driver():
+    cell = layout.create_cell("jacora_write_driver")
+    top = DRIVER_HEIGHT
+    c = DRIVER_CONTACTS
+    gates = [x + 0.255 for x in c[:-1]]
+
+    # DEVICES
+    # Where two widths meet, the wider diffusion stops 0.07 um short of the
+    # narrower gate, so that the narrower device keeps its own width.
+    for x0, x1, y0, y1 in ((c[0] - 0.15, c[2] + 0.12, PMOS_TOP - 1.2, PMOS_TOP),      # MPA2, MPA1
+                           (c[2] - 0.15, c[4] + 0.12, PMOS_TOP - 1.0, PMOS_TOP),      # MPW
+                           (c[4] - 0.15, c[5] + 0.15, PMOS_TOP - 0.6, PMOS_TOP),      # MPD
+                           (c[0] - 0.15, c[2] + 0.15, NMOS_BOTTOM, NMOS_BOTTOM + 0.4),  # MNA2, MNA1
+                           (c[2] - 0.12, c[4] + 0.12, NMOS_BOTTOM, NMOS_BOTTOM + 1.0),  # MNW
+                           (c[4] - 0.15, c[5] + 0.15, NMOS_BOTTOM, NMOS_BOTTOM + 0.3)): # MND
+        mirrored_box(cell, "Activ", x0, y0, x1, y1)
+    for x in gates:
+        mirrored_box(cell, "GatPoly", x - 0.065, NMOS_BOTTOM - 0.18, x + 0.065, PMOS_TOP + 0.18)
+
+    # PMOS contacts: pull_bl, stack (none), VDD, WBL, VDD, data_b
+    for x, width in ((c[0], 1.2), (c[2], 1.0), (c[3], 1.0), (c[4], 0.6), (c[5], 0.6)):
+        contacts(cell, x, PMOS_TOP - width, PMOS_TOP)
+    # NMOS contacts: VSS, pull_bl, VSS, WBL, VSS, data_b
+    for x, width in ((c[0], 0.4), (c[1], 0.4), (c[2], 0.4), (c[3], 1.0), (c[4], 0.3), (c[5], 0.3)):
+        contacts(cell, x, NMOS_BOTTOM, NMOS_BOTTOM + width)
+
+    # supplies
+    mirrored_box(cell, "Metal1", c[2] - 0.08, PMOS_TOP - 0.98, c[2] + 0.08, top)
+    mirrored_box(cell, "Metal1", c[4] - 0.08, PMOS_TOP - 0.58, c[4] + 0.08, top)
+    for x in (c[0], c[2]):
+        mirrored_box(cell, "Metal1", x - 0.08, 0.0, x + 0.08, NMOS_BOTTOM + 0.33)
+    mirrored_box(cell, "Metal1", c[4] - 0.08, 0.0, c[4] + 0.08, NMOS_BOTTOM + 0.28)
+
+    # pull_bl down to its track and data_b down to the NMOS row, on Metal3
+    pull = TRACKS["pull"]
+    mirrored_box(cell, "Metal1", c[0] - 0.105, PMOS_TOP - 1.07, c[0] + 0.105, PMOS_TOP - 0.13)
+    mirrored_box(cell, "Metal1", c[5] - 0.105, 4.90, c[5] + 0.105, 5.40)
+    mirrored_box(cell, "Metal1", c[5] - 0.105, 0.62, c[5] + 0.105, 1.08)
+    for x, y in ((c[0], 4.85), (c[5], 5.15), (c[5], 0.85)):
+        mirrored_via(cell, "Via1", x, y)
+        mirrored_via(cell, "Via2", x, y)
+        mirrored_box(cell, "Metal2", x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+    mirrored_box(cell, "Metal3", c[0] - 0.1, pull - 0.15, c[0] + 0.1, 5.0)
+    mirrored_box(cell, "Metal3", c[5] - 0.1, 0.7, c[5] + 0.1, 5.3)
+
+    # driver drains to WBL through a Metal2 jog
+    for y0, y1, y in ((PMOS_TOP - 0.97, PMOS_TOP - 0.03, 4.95), (NMOS_BOTTOM + 0.03, NMOS_BOTTOM + 0.97, 1.2)):
+        mirrored_box(cell, "Metal1", c[3] - 0.105, y0, c[3] + 0.105, y1)
+        mirrored_via(cell, "Via1", c[3], y)
+        mirrored_box(cell, "Metal2", LINES["WBL"] - 0.15, y - 0.2, c[3] + 0.15, y + 0.2)
+        mirrored_via(cell, "Via2", LINES["WBL"], y)
+
+    # NMOS pull_bl up to its track, and the driver gates joined on it
+    mirrored_box(cell, "Metal1", c[1] - 0.105, NMOS_BOTTOM + 0.07, c[1] + 0.105, pull + 0.15)
+    mirrored_via(cell, "Via1", c[1], pull)
+    mirrored_box(cell, "GatPoly", gates[2] - 0.065, pull - 0.15, gates[3] + 0.065, pull + 0.15)
+    mirrored_contact(cell, c[3], pull)
+    mirrored_box(cell, "Metal1", c[3] - 0.15, pull - 0.16, c[3] + 0.15, pull + 0.16)
+    mirrored_via(cell, "Via1", c[3], pull)
+    mirrored_via(cell, "Via2", c[0], pull)
+    mirrored_box(cell, "Metal2", c[0] - 0.15, pull - 0.1, c[3] + 0.15, pull + 0.1)
+
+    # GATE INPUTS
+    # D and WDEN reach the inverters, D and data_b the NOR inputs, enable_b both NORs.
+    gate_contact(cell, gates[0], TRACKS["D"])
+    gate_contact(cell, gates[4], TRACKS["D"])
+    gate_contact(cell, gates[1], TRACKS["enable_b"])
+    gate_contact(cell, WIDTH - gates[1], TRACKS["enable_b"])
+    gate_contact(cell, WIDTH - gates[0], TRACKS["data_b"])
+    gate_contact(cell, WIDTH - gates[4], TRACKS["WDEN"])
+    box(cell, "Metal2", gates[0] - 0.15, TRACKS["D"] - 0.1, gates[4] + 0.15, TRACKS["D"] + 0.1)
+    box(cell, "Metal2", gates[1] - 0.15, TRACKS["enable_b"] - 0.1, WIDTH - gates[1] + 0.15, TRACKS["enable_b"] + 0.1)
+    box(cell, "Metal2", c[5] - 0.15, TRACKS["data_b"] - 0.1, WIDTH - gates[0] + 0.15, TRACKS["data_b"] + 0.1)
+    box(cell, "Metal2", 0.0, TRACKS["WDEN"] - 0.1, WIDTH, TRACKS["WDEN"] + 0.1)
+    via(cell, "Via2", c[5], TRACKS["data_b"])
+    via(cell, "Via2", WIDTH - c[5], TRACKS["enable_b"])
+
+    # D comes up on Metal4 from the bottom edge
+    x = 2.5
+    via(cell, "Via2", x, TRACKS["D"])
+    box(cell, "Metal3", x - 0.1, TRACKS["D"] - 0.36, x + 0.1, TRACKS["D"] + 0.36)
+    via(cell, "Via3", x, TRACKS["D"])
+    box(cell, "Metal4", x - 0.1, 0.0, x + 0.1, TRACKS["D"] + 0.15)
+
+    # WELLS, TIES AND RAILS
+    box(cell, "pSD", 0.0, PMOS_TOP - 1.5, WIDTH, PMOS_TOP + 0.3)
+    box(cell, "NWell", -0.07, 3.6, WIDTH + 0.07, top)           # merges with the mirrored neighbours
+    box(cell, "Activ", 0.2, 5.93, WIDTH - 0.2, 6.23)
+    box(cell, "Metal1", 0.0, 5.93, WIDTH, top + 0.12)
+    box(cell, "Activ", 0.2, 0.05, WIDTH - 0.2, 0.35)
+    box(cell, "pSD", 0.1, 0.02, WIDTH - 0.1, 0.38)
+    box(cell, "Metal1", 0.0, -0.12, WIDTH, 0.33)
+    for index in range(12):
+        x = 0.45 + index * 0.5
+        contact(cell, x, 6.08)
+        contact(cell, x, 0.2)
+
+    # bitlines, WBL and WBLB ending on their drains
+    for name, x in LINES.items():
+        bottom = 1.0 if name in ("WBL", "WBLB") else 0.0
+        box(cell, "Metal3", x - 0.1, bottom, x + 0.1, top)
+
+    # LABELS
+    label(cell, "Metal1", "VDD", 0.0, top - 0.12, 0.2, top + 0.12)
+    label(cell, "Metal1", "VSS", 0.0, -0.12, 0.2, 0.12)
+    label(cell, "Metal2", "WDEN", 0.0, TRACKS["WDEN"] - 0.1, 0.2, TRACKS["WDEN"] + 0.1)
+    label(cell, "Metal4", "D", 2.4, 0.0, 2.6, 0.2)
+    for name in ("WBL", "WBLB"):
+        x = LINES[name]
+        label(cell, "Metal3", name, x - 0.1, top - 0.2, x + 0.1, top)
+    return cell
+
 # OUTPUT
 # Each drawn cell goes to a GDS of its own, holding it and its subcells.
 folder = globals().get("output", "build/gds")
@@ -350,3 +499,4 @@ bitcell_cell = bitcell()
 save(bitcell_cell)
 save(array(bitcell_cell))
 save(precharge())
+save(write_driver())

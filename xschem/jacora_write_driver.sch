@@ -104,20 +104,6 @@ C {lab_pin.sym} 1480 0 0 0 {name=l62 lab=pull_blb}
 C {lab_pin.sym} 1520 0 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1520 30 0 1 {name=l64 lab=VSS}
 T {mirror of MNW1} 1420 40 0 0 0.2 0.2 {}
-T {WIRE LOADS} 1200 140 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 250 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 220 0 1 {name=l65 lab=data_b}
-C {lab_pin.sym} 1200 280 0 1 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 250 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1300 220 0 1 {name=l67 lab=enable_b}
-C {lab_pin.sym} 1300 280 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 250 0 0 {name=CW3 model=cparasitic C=0.8f spiceprefix=X}
-C {lab_pin.sym} 1400 220 0 1 {name=l69 lab=pull_bl}
-C {lab_pin.sym} 1400 280 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 250 0 0 {name=CW4 model=cparasitic C=0.8f spiceprefix=X}
-C {lab_pin.sym} 1500 220 0 1 {name=l71 lab=pull_blb}
-C {lab_pin.sym} 1500 280 0 1 {name=l72 lab=VSS}
-T {local Metal1 and Metal2 runs of the driver} 1200 300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=WDEN}
 C {iopin.sym} -300 -180 0 1 {name=p2 lab=D}
 C {iopin.sym} -300 -160 0 1 {name=p3 lab=WBL}
