@@ -271,12 +271,20 @@ def mirrored_box(cell, name, x0, y0, x1, y1):
     box(cell, name, WIDTH - x1, y0, WIDTH - x0, y1)
 
 
+def mirrored_contact(cell, x, y):
+    mirrored_box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def mirrored_via(cell, name, x, y):
+    mirrored_box(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def precharge():
     cell = layout.create_cell("jacora_precharge")
     top = PRECHARGE_HEIGHT
 
     # chargers, gates across the column
-    for name, x0, x1 in (("RBLB", 0.35, 1.35), ("RBL", WIDTH - 1.35, WIDTH - 0.35)):
+    for x0, x1 in ((0.35, 1.35), (WIDTH - 1.35, WIDTH - 0.35)):
         box(cell, "Activ", x0, 0.45, x1, 1.26)
         for x in (x0 + 0.15, x0 + 0.5, x0 + 0.85):
             contact(cell, x, 0.60)
@@ -284,18 +292,18 @@ def precharge():
         box(cell, "Metal1", x0 + 0.02, -0.12, x1 - 0.02, 0.73)
         box(cell, "Metal1", x0 + 0.02, 0.98, x1 - 0.02, 1.24)
     mirrored_box(cell, "pSD", 0.0, 0.27, 1.65, 1.44)
+    mirrored_box(cell, "GatPoly", 0.17, 0.79, 2.215, 0.92)
 
-    # equaliser, RBLB below its gate and RBL above
-    box(cell, "Activ", CENTRE - 0.25, 0.45, CENTRE + 0.25, 1.26)
-    box(cell, "pSD", CENTRE - 0.55, 0.27, CENTRE + 0.55, 1.44)
-    for y in (0.60, 1.11):
-        contact(cell, CENTRE, y)
-        box(cell, "Metal1", CENTRE - 0.15, y - 0.15, CENTRE + 0.15, y + 0.15)
-        via(cell, "Via1", CENTRE, y)
+    # equaliser, its gate along the column so that RBL and RBLB meet it alike
+    box(cell, "Activ", CENTRE - 0.405, 0.60, CENTRE + 0.405, 1.10)
+    box(cell, "pSD", CENTRE - 0.585, 0.30, CENTRE + 0.585, 1.40)
+    box(cell, "GatPoly", CENTRE - 0.065, 0.42, CENTRE + 0.065, 1.75)
+    mirrored_contact(cell, CENTRE - 0.255, 0.85)
+    mirrored_box(cell, "Metal1", CENTRE - 0.36, 0.625, CENTRE - 0.15, 1.075)
+    mirrored_via(cell, "Via1", CENTRE - 0.255, 0.85)
 
-    # gates, contacted on both sides of the equaliser
-    box(cell, "GatPoly", 0.17, 0.79, WIDTH - 0.17, 0.92)
-    for x in (2.15, WIDTH - 2.15):
+    # gate contacts on PRE_B
+    for x in (2.15, CENTRE, WIDTH - 2.15):
         box(cell, "GatPoly", x - 0.065, 0.79, x + 0.065, 1.75)
         box(cell, "GatPoly", x - 0.15, 1.45, x + 0.15, 1.75)
         contact(cell, x, 1.60)
@@ -303,7 +311,7 @@ def precharge():
         via(cell, "Via1", x, 1.60)
     box(cell, "Metal2", 0.0, 1.50, WIDTH, 1.70)                         # PRE_B
 
-    # well and its ties under the gate contacts
+    # well and its ties beside the equaliser
     box(cell, "NWell", 0.0, 0.0, WIDTH, 1.60)
     for x in (2.15, WIDTH - 2.15):
         box(cell, "Activ", x - 0.25, 0.28, x + 0.25, 0.58)
@@ -311,19 +319,15 @@ def precharge():
         box(cell, "Metal1", x - 0.1, -0.12, x + 0.1, 0.56)
     box(cell, "Metal1", 0.0, -0.12, WIDTH, 0.12)                        # VDD
 
-    # bitlines, RBLB to the equaliser's lower side and RBL to its upper side
+    # bitlines, the read lines down to the chargers' drains and on to the equaliser
     for name, x in LINES.items():
-        bottom = 0.0
-        if name in ("RBLB", "RBL"):
-            bottom = 0.45 if name == "RBLB" else 0.96
-            via(cell, "Via1", x, 1.11)
-            via(cell, "Via2", x, 1.11)
-            box(cell, "Metal2", x - 0.15, 0.96, x + 0.15, 1.26)
+        bottom = 0.96 if name in ("RBLB", "RBL") else 0.0
         box(cell, "Metal3", x - 0.1, bottom, x + 0.1, top)
-    via(cell, "Via2", LINES["RBLB"], 0.60)
-    box(cell, "Metal2", LINES["RBLB"] - 0.15, 0.50, CENTRE + 0.15, 0.70)
-    box(cell, "Metal2", LINES["RBLB"] - 0.15, 0.50, LINES["RBLB"] + 0.15, 1.26)
-    box(cell, "Metal2", CENTRE - 0.15, 1.01, LINES["RBL"] + 0.15, 1.21)
+    x = LINES["RBLB"]
+    mirrored_via(cell, "Via1", x, 1.11)
+    mirrored_via(cell, "Via2", x, 1.11)
+    mirrored_box(cell, "Metal2", x - 0.15, 0.75, x + 0.15, 1.26)
+    mirrored_box(cell, "Metal2", x - 0.15, 0.75, CENTRE - 0.11, 0.95)
 
     # LABELS
     label(cell, "Metal1", "VDD", 0.0, -0.12, 0.2, 0.12)
@@ -332,7 +336,6 @@ def precharge():
         x = LINES[name]
         label(cell, "Metal3", name, x - 0.1, top - 0.2, x + 0.1, top)
     return cell
-
 
 # WRITE DRIVER
 # Drawn as column 0 from its VSS rail at y = 0 up to its VDD rail at
@@ -355,13 +358,6 @@ def contacts(cell, x, y0, y1):
     for index in range(count):
         mirrored_contact(cell, x, first + index * 0.34)
 
-
-def mirrored_contact(cell, x, y):
-    mirrored_box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def mirrored_via(cell, name, x, y):
-    mirrored_box(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def gate_contact(cell, x, y):
@@ -461,7 +457,7 @@ def write_driver():
     box(cell, "Activ", 0.2, 5.93, WIDTH - 0.2, 6.23)
     box(cell, "Metal1", 0.0, 5.93, WIDTH, top + 0.12)
     box(cell, "Activ", 0.2, 0.05, WIDTH - 0.2, 0.35)
-    box(cell, "pSD", 0.1, 0.02, WIDTH - 0.1, 0.38)
+    box(cell, "pSD", 0.0, 0.02, WIDTH, 0.38)
     box(cell, "Metal1", 0.0, -0.12, WIDTH, 0.33)
     for index in range(12):
         x = 0.45 + index * 0.5
