@@ -379,3 +379,60 @@ Model clipped past the sweep
 - Fix: the sweeps run from 0.6 V below ground to 1.2 V above VDD and are
   continued straight past their edges, and the latch is swept with the plates
   floating.
+
+Metal2 pad under its minimum area
+---------------------------------
+
+- Seen: the first DRC of the drawn precharge failed M2.d (area at least
+  0.144 um2) at the RBLB drain, ``signoff run signoff/precharge.toml``.
+- Cause: the Metal2 landing of the Via1 and Via2 stack was a 0.3 um square,
+  0.09 um2.
+- Fix: the landing runs on into the route to the equaliser, so it is one
+  shape.
+
+Write driver fingers on the wrong source
+----------------------------------------
+
+- Seen: the first LVS of the drawn write driver found 10 NMOS against 8,
+  with WBL and WBLB each on one more NMOS and two nets left unmatched.
+- Cause: the NMOS row took its contacts in the PMOS row's order, so the
+  column that is VDD for the PMOS driver was pull_bl for the NMOS, and the
+  first NMOS driver finger ran from pull_bl to WBL.
+- Fix: the NMOS row runs VSS, pull_bl, VSS under the NOR, so both driver
+  fingers have VSS as their source, and pull_bl reaches its track from the
+  middle contact.
+
+Write driver well at the column edge
+------------------------------------
+
+- Seen: DRC of the write driver alone failed NW.c at the outer PMOS
+  diffusions and NW.e at the ends of the N-well tie.
+- Cause: the contacts sit on a fixed pitch from the outer edge, so the PMOS
+  diffusion starts 0.245 um from the edge against the 0.31 um that the well
+  must enclose it by.
+- Fix: the N-well reaches 0.07 um past both column edges. In the core it
+  overlaps the mirrored neighbour's well and the two merge.
+
+Substrate tie implant at the abutment
+-------------------------------------
+
+- Seen: the kit's DRC on a test placement of three mirrored column slices
+  (the array's bottom row, the precharge and the write driver) found pSD.b
+  twice, between the write drivers' substrate ties.
+- Cause: the ties' pSD stopped 0.1 um short of each column edge, so two
+  mirrored neighbours left a 0.2 um gap against a space of 0.31 um.
+- Fix: the tie implant runs to both column edges and merges with the
+  neighbour's.
+
+Precharge coupling PRE_B to one read bitline
+--------------------------------------------
+
+- Seen: with the first drawn precharge and write driver extracted, the read
+  split at SAE fell from 325.1 mV to 310.4 mV at tt (read_margin). The
+  extraction coupled PRE_B to RBL by 0.48 fF and to RBLB by 0.22 fF.
+- Cause: the equaliser's gate ran across the column, with RBLB reaching it
+  from below and RBL from above, so RBL's route lay next to PRE_B.
+- Fix: the equaliser's gate runs along the column, and both lines reach it
+  on the same Metal2 track from either side. The extraction gives 0.278 fF
+  from PRE_B to each line, and the split is 317.9 mV at tt and 115.4 mV at
+  ss (116.8 mV at ss with the schematic leaves).

@@ -24,7 +24,6 @@ C {lab_pin.sym} 580 -150 0 0 {name=l10 lab=PRE_B}
 C {lab_pin.sym} 620 -150 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 620 -120 0 1 {name=l12 lab=RBL}
 T {evens out what the chargers leave} 520 -110 0 0 0.2 0.2 {}
-T {no internal nets, so the wire loads sit on the bitlines in the array} 0 40 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=PRE_B}
 C {iopin.sym} -300 -180 0 1 {name=p2 lab=RBL}
 C {iopin.sym} -300 -160 0 1 {name=p3 lab=RBLB}
