@@ -319,10 +319,9 @@ def precharge():
         box(cell, "Metal1", x - 0.1, -0.12, x + 0.1, 0.56)
     box(cell, "Metal1", 0.0, -0.12, WIDTH, 0.12)                        # VDD
 
-    # bitlines, the read lines down to the chargers' drains and on to the equaliser
+    # bitlines through the column, the read lines tapped for the chargers and the equaliser
     for name, x in LINES.items():
-        bottom = 0.96 if name in ("RBLB", "RBL") else 0.0
-        box(cell, "Metal3", x - 0.1, bottom, x + 0.1, top)
+        box(cell, "Metal3", x - 0.1, 0.0, x + 0.1, top)
     x = LINES["RBLB"]
     mirrored_via(cell, "Via1", x, 1.11)
     mirrored_via(cell, "Via2", x, 1.11)
