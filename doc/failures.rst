@@ -434,5 +434,6 @@ Precharge coupling PRE_B to one read bitline
   from below and RBL from above, so RBL's route lay next to PRE_B.
 - Fix: the equaliser's gate runs along the column, and both lines reach it
   on the same Metal2 track from either side. The extraction gives 0.278 fF
-  from PRE_B to each line, and the split is 317.9 mV at tt and 115.4 mV at
-  ss (116.8 mV at ss with the schematic leaves).
+  from PRE_B to each line, and the split is 317.3 mV at tt and 115.2 mV at
+  ss (116.8 mV at ss with the schematic leaves), with the read lines run
+  through the whole precharge.
