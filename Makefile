@@ -38,7 +38,7 @@ build/netlist/%.spice: xschem/%.sch
 # LAYOUT
 # The kit's PCells load only under the klayout binary with the kit's path.
 DRAWN := jacora_bitcell jacora_array jacora_precharge jacora_write_driver \
-         jacora_row_driver jacora_replica_chain
+         jacora_row_driver jacora_replica_chain jacora_core
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 gds: $(GDS)

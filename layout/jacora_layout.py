@@ -268,6 +268,7 @@ P_TOP = 3.9
 WELL_BOTTOM = 2.55
 PAD_Y = 2.15
 GATE_SPACE = 0.35
+STRAPS = {"VSS": 0.4, "VDD": 1.0}     # x of the row driver's Metal3 supply straps
 
 # Metal2 tracks of the row driver. cd_n shares the CDB track left of the
 # CDB driver, and cd_p the wwl_n track right of the WWL driver.
@@ -445,7 +446,8 @@ def row_driver():
         label(cell, "Metal3", name, x - 0.1, 0.0, x + 0.1, 0.2)
 
     # Each strap runs past its rail's via stack to give Metal3 its endcap.
-    for name, x, y, low, high in (("VSS", 0.4, 0.0, -0.145, HEIGHT), ("VDD", 1.0, HEIGHT, 0.0, HEIGHT + 0.145)):
+    for name, y, low, high in (("VSS", 0.0, -0.145, HEIGHT), ("VDD", HEIGHT, 0.0, HEIGHT + 0.145)):
+        x = STRAPS[name]
         via(cell, "Via1", x, y)
         box(cell, "Metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
         via(cell, "Via2", x, y)
@@ -705,6 +707,106 @@ def write_driver():
         label(cell, "Metal3", name, x - 0.1, top - 0.2, x + 0.1, top)
     return cell
 
+# CORE
+# The array at the origin, a row driver left of every row with its right
+# edge on the array's VSS strap, and under every column the precharge, the
+# write driver and the sense amplifier, each mirrored as the array's rows and
+# columns are. The slices' rails run out on Metal1 to the row drivers' Metal3
+# straps on the left, and the array's VDD strap runs down past them on the
+# right, so that every rail of the core joins one VDD and one VSS.
+ARRAY_EDGE = -0.8
+RIGHT_STRAP = (COLUMNS * WIDTH + 0.5, COLUMNS * WIDTH + 0.8)
+
+
+def pins(cell):
+    """Pin boxes of a drawn cell by name, as (metal, box), from its labels."""
+    found = {}
+    for metal, number in PIN_LAYERS.items():
+        boxes = [shape.dbox for shape in cell.shapes(layout.layer(number, 2)).each()]
+        for shape in cell.shapes(layout.layer(number, 25)).each():
+            if shape.is_text():
+                centre = db.DPoint(shape.dtext.x, shape.dtext.y)
+                found.setdefault(shape.dtext.string, []).extend(
+                    (metal, pin) for pin in boxes if pin.contains(centre))
+    return found
+
+
+def copy_pin(cell, trans, pin, name):
+    metal, pin_box = pin
+    moved = trans * pin_box
+    label(cell, metal, name, moved.left, moved.bottom, moved.right, moved.top)
+
+
+def row_trans(row, x):
+    if row % 2:
+        return db.DTrans(db.DTrans.M0, db.DVector(x, (row + 1) * HEIGHT))
+    return db.DTrans(db.DVector(x, row * HEIGHT))
+
+
+def column_trans(column, y):
+    if column % 2:
+        return db.DTrans(db.DTrans.M90, db.DVector((column + 1) * WIDTH, y))
+    return db.DTrans(db.DVector(column * WIDTH, y))
+
+
+def core(array_cell, driver, slices):
+    """slices: (leaf, height) of the column leaves from the array down."""
+    top = layout.create_cell("jacora_core")
+    top.insert(db.DCellInstArray(array_cell.cell_index(), db.DTrans()))
+    driver_pins = pins(driver)
+    driver_x = ARRAY_EDGE - driver_pins["WWL"][0][1].right
+
+    # ROW DRIVERS
+    for row in range(ROWS):
+        trans = row_trans(row, driver_x)
+        top.insert(db.DCellInstArray(driver.cell_index(), trans))
+        for name in ("WWL", "RWL", "CDB", "CD"):
+            line = trans * driver_pins[name][0][1]
+            box(top, "Metal2", line.right, line.bottom, 0.0, line.top)
+        for name in ("SELA", "SELB"):
+            copy_pin(top, trans, driver_pins[name][0], f"{name}{row}")
+    for name in ("WREN", "RDEN", "CDEN"):
+        copy_pin(top, row_trans(0, driver_x), driver_pins[name][0], name)
+
+    # COLUMN SLICES
+    rails = set()
+    y = 0.0
+    for leaf, height in slices:
+        y -= height
+        leaf_pins = pins(leaf)
+        for column in range(COLUMNS):
+            trans = column_trans(column, y)
+            top.insert(db.DCellInstArray(leaf.cell_index(), trans))
+            for name in ("D", "Q"):
+                if name in leaf_pins:
+                    copy_pin(top, trans, leaf_pins[name][0], f"{name}{column}")
+        for name in ("PRE_B", "WDEN", "SAE"):
+            if name in leaf_pins:
+                copy_pin(top, column_trans(0, y), leaf_pins[name][0], name)
+        for name in ("VDD", "VSS"):
+            rails.update((name, round(y + pin.center().y, 3)) for _, pin in leaf_pins.get(name, []))
+    bottom = min(rail for _, rail in rails) - 0.12
+
+    # SUPPLY STRAPS
+    # The row drivers' straps run on down beside the slices, and each slice
+    # rail reaches its strap on Metal1 through a via stack.
+    for name, x in STRAPS.items():
+        x += driver_x
+        box(top, "Metal3", x - 0.1, bottom - 0.145, x + 0.1, 0.0)
+        for rail_name, rail in rails:
+            if rail_name == name and rail < -0.5:
+                box(top, "Metal1", x - 0.19, rail - 0.12, 0.0, rail + 0.12)
+                via(top, "Via1", x, rail)
+                box(top, "Metal2", x - 0.19, rail - 0.19, x + 0.19, rail + 0.19)
+                via(top, "Via2", x, rail)
+        label(top, "Metal3", name, x - 0.1, bottom - 0.145, x + 0.1, bottom + 0.055)
+    box(top, "Metal1", RIGHT_STRAP[0], bottom, RIGHT_STRAP[1], HEIGHT)
+    for rail_name, rail in rails:
+        if rail_name == "VDD":
+            box(top, "Metal1", COLUMNS * WIDTH, rail - 0.12, RIGHT_STRAP[0], rail + 0.12)
+    return top
+
+
 # OUTPUT
 # Each drawn cell goes to a GDS of its own, holding it and its subcells.
 folder = globals().get("output", "build/gds")
@@ -718,9 +820,10 @@ def save(cell):
 
 
 bitcell_cell = bitcell()
-save(bitcell_cell)
-save(array(bitcell_cell))
-save(row_driver())
-save(replica_chain())
-save(precharge())
-save(write_driver())
+array_cell = array(bitcell_cell)
+row_driver_cell = row_driver()
+precharge_cell = precharge()
+write_driver_cell = write_driver()
+for drawn in (bitcell_cell, array_cell, row_driver_cell, replica_chain(), precharge_cell, write_driver_cell):
+    save(drawn)
+save(core(array_cell, row_driver_cell, [(precharge_cell, PRECHARGE_HEIGHT), (write_driver_cell, DRIVER_HEIGHT)]))
