@@ -6,43 +6,43 @@ S {}
 E {}
 T {STRONGARM} 0 -260 0 0 0.4 0.4 {}
 T {set_b falls when RBL is above RBLB} 0 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTAIL w=1.2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTAIL w=1.2u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 20 600 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 630 0 1 {name=l4 lab=VSS}
-T {strong enough for 2.3 ns CLK to Q at ss} -80 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MIN1 w=8u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two fingers between the input rows, sets the evaluation current} -80 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MIN1 w=5u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l5 lab=mid_set}
 C {lab_pin.sym} -20 450 0 0 {name=l6 lab=RBL}
 C {lab_pin.sym} 20 450 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 480 0 1 {name=l8 lab=tail}
-T {area for offset, no more gate load on RBL} -80 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MIN2 w=8u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5 um2, a smaller share of the offset than MNL1 per um2} -80 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 450 0 0 {name=MIN2 w=5u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 420 0 1 {name=l9 lab=mid_reset}
 C {lab_pin.sym} 280 450 0 0 {name=l10 lab=RBLB}
 C {lab_pin.sym} 320 450 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 320 480 0 1 {name=l12 lab=tail}
 T {mirror of MIN1} 220 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNL1 w=12u l=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNL1 w=9u l=0.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l13 lab=set_b}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=reset_b}
 C {lab_pin.sym} 20 300 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 330 0 1 {name=l16 lab=mid_set}
-T {area: the pair counts 1.8x in the offset} -80 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MNL2 w=12u l=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3.6 um2: counts about 1.8x in the offset, drain charge sets the read energy} -80 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MNL2 w=9u l=0.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l17 lab=reset_b}
 C {lab_pin.sym} 280 300 0 0 {name=l18 lab=set_b}
 C {lab_pin.sym} 320 300 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 330 0 1 {name=l20 lab=mid_reset}
 T {mirror of MNL1} 220 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MPL1 w=4u l=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MPL1 w=5u l=0.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} -20 150 0 0 {name=l22 lab=reset_b}
 C {lab_pin.sym} 20 150 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 180 0 1 {name=l24 lab=set_b}
-T {area: its share of the offset doubles at ff} -80 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=MPL2 w=4u l=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 um2: its share of the offset is largest at ff} -80 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=MPL2 w=5u l=0.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 280 150 0 0 {name=l26 lab=set_b}
 C {lab_pin.sym} 320 150 0 1 {name=l27 lab=VDD}
@@ -178,38 +178,6 @@ C {lab_pin.sym} 2080 0 0 0 {name=l106 lab=q_b}
 C {lab_pin.sym} 2120 0 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 2120 30 0 1 {name=l108 lab=VSS}
 T {half of MPO2} 2020 40 0 0 0.2 0.2 {}
-T {WIRE LOADS} 1800 140 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1800 220 0 1 {name=l109 lab=tail}
-C {lab_pin.sym} 1800 280 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 250 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1900 220 0 1 {name=l111 lab=mid_set}
-C {lab_pin.sym} 1900 280 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 250 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2000 220 0 1 {name=l113 lab=mid_reset}
-C {lab_pin.sym} 2000 280 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 250 0 0 {name=CW4 model=cparasitic C=0.8f spiceprefix=X}
-C {lab_pin.sym} 2100 220 0 1 {name=l115 lab=set_b}
-C {lab_pin.sym} 2100 280 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 250 0 0 {name=CW5 model=cparasitic C=0.8f spiceprefix=X}
-C {lab_pin.sym} 2200 220 0 1 {name=l117 lab=reset_b}
-C {lab_pin.sym} 2200 280 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2300 250 0 0 {name=CW6 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2300 220 0 1 {name=l119 lab=set}
-C {lab_pin.sym} 2300 280 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 250 0 0 {name=CW7 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2400 220 0 1 {name=l121 lab=reset}
-C {lab_pin.sym} 2400 280 0 1 {name=l122 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2500 250 0 0 {name=CW8 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2500 220 0 1 {name=l123 lab=latch}
-C {lab_pin.sym} 2500 280 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2600 250 0 0 {name=CW9 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2600 220 0 1 {name=l125 lab=latch_b}
-C {lab_pin.sym} 2600 280 0 1 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2700 250 0 0 {name=CW10 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2700 220 0 1 {name=l127 lab=q_b}
-C {lab_pin.sym} 2700 280 0 1 {name=l128 lab=VSS}
-T {set_b and reset_b run to the inverters, equal lengths} 1800 300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 1 {name=p1 lab=SAE}
 C {iopin.sym} -300 -180 0 1 {name=p2 lab=RBL}
 C {iopin.sym} -300 -160 0 1 {name=p3 lab=RBLB}
