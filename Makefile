@@ -37,7 +37,7 @@ build/netlist/%.spice: xschem/%.sch
 
 # LAYOUT
 # The kit's PCells load only under the klayout binary with the kit's path.
-DRAWN := jacora_bitcell jacora_array
+DRAWN := jacora_bitcell jacora_array jacora_sense_amp
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 gds: $(GDS)
