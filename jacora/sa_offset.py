@@ -101,8 +101,10 @@ def offset_figures(vectors):
     if set(found) != {"up", "down"}:
         raise OffsetError(f"expected one up and one down sweep, found {sorted(found) or 'none'}")
 
+    offset = (found["up"] + found["down"]) / 2
     return {
-        "offset_mv": 1e3 * (found["up"] + found["down"]) / 2,
+        "offset_mv": 1e3 * offset,
+        "offset_magnitude_mv": 1e3 * abs(offset),
         "offset_up_mv": 1e3 * found["up"],
         "offset_down_mv": 1e3 * found["down"],
         "hysteresis_mv": 1e3 * (found["up"] - found["down"]),

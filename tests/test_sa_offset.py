@@ -108,6 +108,7 @@ def test_offset_of_a_comparator_in_both_sweeps(offset, step, count):
     inputs = staircase(step, count, first=-count * step / 2 + step / 4)
     figures = offset_figures(vectors_of(*waveforms(inputs, comparator(offset))))
     assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=step * 1e3 / 4 + 0.05)
+    assert figures["offset_magnitude_mv"] == pytest.approx(abs(offset) * 1e3, abs=step * 1e3 / 4 + 0.05)
     assert abs(figures["hysteresis_mv"]) < step * 1e3 / 2 + 1e-6
 
 
