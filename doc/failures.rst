@@ -379,3 +379,46 @@ Model clipped past the sweep
 - Fix: the sweeps run from 0.6 V below ground to 1.2 V above VDD and are
   continued straight past their edges, and the latch is swept with the plates
   floating.
+
+Offset sweep too slow on the real bitlines
+------------------------------------------
+
+- Seen: the first offset deck with the read stacks, 88 reads of one
+  sweep in a single transient with 16 extracted cells on the bitlines, had
+  not finished one sample at tt after 2 minutes. The ramp deck took 11 s.
+- Cause: every step of a 266 ns transient carries the 16 cells, the
+  precharge and the amplifier, and most of the 88 reads are far from the
+  decision.
+- Fix: the deck searches by bisection on the RWL width in its control
+  section, one 3.4 ns read a run, two timed reads and eleven search reads
+  a sample. Two samples took 32 s on two cores.
+
+Measures lost between the runs of the search
+--------------------------------------------
+
+- Seen: ``no such vector as v(rbl,rblb)`` in ``meas ... find``, and after
+  the second run ``vector delay_rise is not available``.
+- Cause: a measure takes a vector, not a node pair, and ``destroy all``
+  removes every measure with the plot of its run. A ``let`` made after a
+  run also lands in that run's plot.
+- Fix: the split is a ``let`` vector before the measure, and every value
+  that must outlive its run is kept in a control variable and read back in
+  the const plot.
+
+First drawn sense amplifier
+---------------------------
+
+- Seen: DRC gave 110 M1.b, 62 M2.c1, 40 V2.c1, 20 Metal2 off-grid, 2 M2.d
+  and 2 Cnt.b errors, and LVS found one SAE gate of the reset devices on a
+  net of its own.
+- Cause: tracks ended 5 nm past their vias, where an end needs 50 nm.
+  Metal1 fingers 0.16 um wide between 0.21 um pads and landings left 25 nm
+  notches. With 0.13 um gates a pad's Metal1 sat 0.155 um above the next
+  diffusion column and 0.045 um to its side, 0.16 um apart. Short tracks
+  were centred on 2.5 nm, 0.72 um tracks sat exactly on the Metal2 area
+  limit, and the ties' contacts were 0.14 um apart. The reset row's centre
+  pad had no Via1, left out to keep it from stacking under the bus's Via2.
+- Fix: tracks end 0.15 um past their outer vias and are at least 0.75 um
+  long, fingers are 0.21 um wide, pads sit 0.41 um above their Activ,
+  every shape is snapped to 5 nm, the tie contacts are 0.5 um apart, and
+  the centre pad gets its Via1 with the Via2 stacked on it.
