@@ -422,3 +422,33 @@ First drawn sense amplifier
   long, fingers are 0.21 um wide, pads sit 0.41 um above their Activ,
   every shape is snapped to 5 nm, the tie contacts are 0.5 um apart, and
   the centre pad gets its Via1 with the Via2 stacked on it.
+
+Systematic offset of the drawn amplifier
+----------------------------------------
+
+- Seen: with both pairs common-centroid, ``signoff run
+  signoff/sense_amp.toml`` (extracted amplifier) gave 5.3 mV at tt and
+  5.2 mV at sf, and no value at ss, ff and fs, whose offsets lay beyond the
+  ±6 mV sweep. The schematic gives 0.0 mV.
+- Cause: the wiring, not the devices. Averaging each mirrored pair of
+  extracted capacitances in a copy of the tt netlist took the offset to
+  0.0 mV when done for set_b and reset_b alone. set_b's gate track to the
+  SR latch's inverter ran 3.5 um beside reset's track in both latch
+  sections (1.7 fF against 0.02 fF the other way round), and set_b carried
+  1.6 fF to latch_b that reset_b did not have. Once those were gone,
+  reset_b was the heavier node by 0.9 fF, mostly from latch_b's bus running
+  past its last via beside reset_b, the VDD straps crossing only reset_b's
+  bus, reset_b's gate climbs in the latch rows and the tail's strap beside
+  set_b. About 7 mV a femtofarad of imbalance on these nodes.
+- Fix: in both SR latch sections set_b and reset_b now run side by side
+  between the latch and latch_b tracks, all four over the same span, with
+  set and reset on tracks of their own. The latch_b bus sits at 5.55 um,
+  mirroring latch, latch's and reset_b's buses run on to match the lengths
+  beside them, two VDD straps reach back over set_b's bus, set_b's pads
+  carry stubs as tall as reset_b's climbs, the input rows sit one track
+  higher and Q runs down the centre. Offsets from -0.19 to -0.49 mV at the
+  five corners, area 230.43 um2 from 222.56 um2.
+- The sweep now spans ±24 mV, so the missing-dummy fault (-15 to -23 mV)
+  gives a figure. At ss the previous decision's kickback shifts the sampled
+  input by about 0.13 mV where the decision changes, which split a sweep at
+  the 20 % step tolerance; the tolerance is now 50 %.

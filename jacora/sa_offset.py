@@ -10,7 +10,9 @@ from jacora.waveform import crossings
 INPUT_LEAD = 50e-12              # input is read this long before SAE rises
 RESOLVED = 0.3                   # of the SAE swing, Q's least distance from mid-rail
 MIN_STEPS = 10
-STEP_TOLERANCE = 0.2
+# At ss the previous decision's kickback shifts the sampled input by up to
+# 0.15 mV of a 0.5 mV step where the decision changes.
+STEP_TOLERANCE = 0.5
 
 
 class OffsetError(ValueError):

@@ -233,9 +233,14 @@ PITCH_GAP = 0.38                 # gate to gate across a contacted diffusion
 END_GAP = 0.34                   # Activ edge to the first gate
 TRACK = 0.41
 
-BUS = {"latch": 0.85, "set_b": 1.35, "mid_set": 2.25, "latch_b": 2.7, "SAE": 3.2, "q_b": 3.65,
-       "mid_reset": 4.15, "set": 4.6, "reset_b": 5.05, "reset": 5.5, "RBLB": 0.85, "RBL": WIDTH - 0.85}
-Q_X = 3.9
+# Mirrored pairs of nets sit on buses mirrored about the centre, so set_b
+# and reset_b, and mid_set and mid_reset, see the same neighbours. The
+# shield on VSS mirrors q_b.
+BUS = {"latch": 0.85, "set_b": 1.35, "set": 1.8, "mid_set": 2.25, "shield": 2.7, "SAE": 3.2,
+       "q_b": 3.65, "mid_reset": 4.15, "reset": 4.6, "reset_b": 5.05, "latch_b": 5.55,
+       "RBLB": 0.85, "RBL": WIDTH - 0.85}
+Q_LANDING = 4.6
+Q_X = 3.2
 VSS_STRAP = (0.0, 0.27)
 VDD_STRAP = (WIDTH - 0.27, WIDTH)
 
@@ -355,35 +360,42 @@ def sense_amp():
     for x in (nor_p.diffusions[2], out_p.diffusions[1], inv_p.diffusions[1]):
         rect(cell, "Metal1", x - 0.105, 0.0, x + 0.105, 0.6)
     track(cell, nor_p.track(0), [nor_p.diffusions[0]], bus=BUS["latch"])
-    track(cell, nor_p.track(0), [nor_p.diffusions[4]], bus=BUS["latch_b"])
+    track(cell, nor_p.track(4), [nor_p.diffusions[4]], bus=BUS["latch_b"])
     track(cell, nor_p.track(1), [out_p.diffusions[0]], bus=BUS["q_b"])
     track(cell, nor_p.track(0), [inv_p.diffusions[0]], bus=BUS["set"])
     track(cell, nor_p.track(1), [inv_p.diffusions[2]], bus=BUS["reset"])
-    band = [nor_p.pad_y + k * TRACK for k in range(5)]
+    # set_b and reset_b run side by side between the static latch lines, all
+    # four over the same span, and never beside set or reset, whose coupling
+    # alone moved the offset by 10 mV.
+    band = [nor_p.pad_y + k * TRACK for k in range(6)]
     metal1_to(cell, out_p.gates[0], out_p.pad_y, band[0], band[0])
-    track(cell, band[0], [nor_p.gates[3], out_p.gates[0]], bus=BUS["latch"])
-    metal1_to(cell, nor_p.gates[0], nor_p.pad_y, band[1], band[1])
-    track(cell, band[1], [nor_p.gates[0]], bus=BUS["latch_b"])
-    metal1_to(cell, nor_p.gates[2], nor_p.pad_y, band[2], band[2])
-    track(cell, band[2], [nor_p.gates[2]], bus=BUS["set"])
-    metal1_to(cell, inv_p.gates[0], inv_p.pad_y, band[3], band[3])
-    track(cell, band[3], [inv_p.gates[0]], bus=BUS["set_b"])
-    metal1_to(cell, nor_p.gates[1], nor_p.pad_y, band[4], band[4])
-    track(cell, band[4], [nor_p.gates[1]], bus=BUS["reset"])
-    track(cell, inv_p.pad_y, [inv_p.gates[1]], bus=BUS["reset_b"])
+    track(cell, band[0], [nor_p.gates[3], out_p.gates[0]], bus=BUS["latch"], reach=inv_p.gates[1])
+    metal1_to(cell, inv_p.gates[0], inv_p.pad_y, band[1], band[1])
+    track(cell, band[1], [inv_p.gates[0]], bus=BUS["set_b"], reach=inv_p.gates[1])
+    metal1_to(cell, inv_p.gates[1], inv_p.pad_y, band[2], band[2])
+    track(cell, band[2], [inv_p.gates[1]], bus=BUS["reset_b"], reach=BUS["set_b"])
+    for gate, level in ((0, 3), (2, 4), (1, 5)):
+        metal1_to(cell, nor_p.gates[gate], nor_p.pad_y, band[level], band[level])
+    track(cell, band[3], [nor_p.gates[0]], bus=BUS["latch_b"])
+    track(cell, band[4], [nor_p.gates[2]], bus=BUS["set"])
+    track(cell, band[5], [nor_p.gates[1]], bus=BUS["reset"])
+    p_band = band
 
-    buffer_p = Fingers(cell, 3.4, 4.9, 1.0, 0.13, ["Q", "VDD", "Q"], ["q_b", "q_b"], pmos=True)
-    track(cell, buffer_p.track(0), [buffer_p.diffusions[1]], strap=VDD_STRAP)
+    buffer_p = Fingers(cell, 3.4, 5.31, 1.0, 0.13, ["Q", "VDD", "Q"], ["q_b", "q_b"], pmos=True)
+    # VDD straps here and at the reset devices reach back over set_b's bus, to
+    # match their crossings of reset_b's
+    track(cell, buffer_p.track(0), [buffer_p.diffusions[1]], strap=VDD_STRAP, reach=BUS["set_b"])
     track(cell, buffer_p.track(1), [buffer_p.diffusions[0], buffer_p.diffusions[2]])
     q_landing(cell, BUS["mid_reset"], buffer_p.track(1))
     track(cell, buffer_p.pad_y, buffer_p.gates, bus=BUS["q_b"])
 
     # RESET DEVICES
-    reset = Fingers(cell, 3.2 - (2 * END_GAP + 5 * 0.13 + 4 * PITCH_GAP) / 2, 7.4, 0.5, 0.13,
+    reset = Fingers(cell, 3.2 - (2 * END_GAP + 5 * 0.13 + 4 * PITCH_GAP) / 2, 7.81, 0.5, 0.13,
                     ["mid_set", "VDD", "set_b", "reset_b", "VDD", "mid_reset"], ["SAE"] * 5,
                     pmos=True, pads="bottom")
     above = [reset.y1 + 0.3 + k * TRACK for k in range(3)]
-    track(cell, reset.track(0), [reset.diffusions[1], reset.diffusions[4]], strap=VDD_STRAP)
+    track(cell, reset.track(0), [reset.diffusions[1], reset.diffusions[4]], strap=VDD_STRAP,
+          reach=BUS["set_b"])
     for index, y in ((0, above[0]), (5, above[0]), (2, above[1]), (3, above[2])):
         metal1_to(cell, reset.diffusions[index], reset.y1, y, y)
     track(cell, above[0], [reset.diffusions[0]], bus=BUS["mid_set"])
@@ -397,7 +409,7 @@ def sense_amp():
     # round in the upper one, so the pair shares one centroid.
     span = 2 * END_GAP + 6 * LATCH_P_LENGTH + 5 * PITCH_GAP
     x0 = CENTRE - span / 2
-    lower = Fingers(cell, x0, 9.4, LATCH_P_FINGER, LATCH_P_LENGTH,
+    lower = Fingers(cell, x0, 9.81, LATCH_P_FINGER, LATCH_P_LENGTH,
                     ["VDD", "VDD", "set_b", "VDD", "reset_b", "VDD", "VDD"],
                     ["VDD", "reset_b", "reset_b", "set_b", "set_b", "VDD"], pmos=True)
     upper_y = lower.pad_y + 0.41 + 0.56
@@ -416,6 +428,11 @@ def sense_amp():
     track(cell, lower.pad_y, [lower.gates[3], lower.gates[4]], bus=BUS["set_b"])
     crossing = lower.pad_y + TRACK
     for index in (1, 2):
+        metal1_to(cell, lower.gates[index], lower.pad_y, crossing, crossing)
+
+    # set_b's pads carry stubs as tall as reset_b's climbs, for equal
+    # coupling to the VDD links between the rows
+    for index in (3, 4):
         metal1_to(cell, lower.gates[index], lower.pad_y, crossing, crossing)
     track(cell, crossing, [lower.gates[1], lower.gates[2]], bus=BUS["reset_b"])
     track(cell, upper.track(0), [upper.diffusions[2]], bus=BUS["reset_b"])
@@ -440,28 +457,28 @@ def sense_amp():
         rect(cell, "Metal1", x - 0.105, strip, x + 0.105, nor_n.y0)
     track(cell, nor_n.track(0), [nor_n.diffusions[0], nor_n.diffusions[4]], bus=BUS["latch"])
     track(cell, nor_n.track(0), [out_n.diffusions[0]], bus=BUS["q_b"], reach=4.0)
-    track(cell, nor_n.track(0), [inv_n.diffusions[0]], bus=BUS["set"], reach=5.05)
+    track(cell, nor_n.track(0), [inv_n.diffusions[2]], bus=BUS["reset"])
     track(cell, nor_n.track(1), [nor_n.diffusions[2]], bus=BUS["latch_b"])
-    track(cell, nor_n.track(1), [inv_n.diffusions[2]], bus=BUS["reset"])
-    band = [nor_n.pad_y + k * TRACK for k in range(5)]
-    track(cell, band[0], [nor_n.gates[2], out_n.gates[0]], bus=BUS["latch"])
-    metal1_to(cell, nor_n.gates[3], nor_n.pad_y, band[1], band[1])
-    track(cell, band[1], [nor_n.gates[3]], bus=BUS["latch_b"])
-    metal1_to(cell, nor_n.gates[1], nor_n.pad_y, band[2], band[2])
-    track(cell, band[2], [nor_n.gates[1]], bus=BUS["set"])
-    metal1_to(cell, nor_n.gates[0], nor_n.pad_y, band[3], band[3])
-    track(cell, band[3], [nor_n.gates[0]], bus=BUS["reset"])
-    metal1_to(cell, inv_n.gates[0], inv_n.pad_y, band[4], band[4])
-    track(cell, band[4], [inv_n.gates[0]], bus=BUS["set_b"])
-    # reset_b climbs one more track to clear the end of set's track
-    reset_b_n = band[4] + TRACK
-    metal1_to(cell, inv_n.gates[1], inv_n.pad_y, reset_b_n, reset_b_n)
-    track(cell, reset_b_n, [inv_n.gates[1]], bus=BUS["reset_b"])
+    track(cell, nor_n.track(2), [inv_n.diffusions[0]], bus=BUS["set"])
 
-    buffer_n = Fingers(cell, 3.4, band[4] + 0.5, 1.0, 0.13, ["VSS", "Q"], ["q_b"])
-    track(cell, buffer_n.track(0), [buffer_n.diffusions[0]], strap=VSS_STRAP)
-    track(cell, buffer_n.track(1), [buffer_n.diffusions[1]], reach=BUS["set"])
-    q_landing(cell, BUS["set"], buffer_n.track(1))
+    # The pads climb past set's track over the narrow islands.
+    band = [nor_n.track(2) + (k + 1) * TRACK for k in range(6)]
+    for gate, level in ((2, 0), (3, 3), (1, 4), (0, 5)):
+        metal1_to(cell, nor_n.gates[gate], nor_n.pad_y, band[level], band[level])
+    metal1_to(cell, out_n.gates[0], out_n.pad_y, band[0], band[0])
+    track(cell, band[0], [nor_n.gates[2], out_n.gates[0]], bus=BUS["latch"], reach=inv_n.gates[1])
+    metal1_to(cell, inv_n.gates[0], inv_n.pad_y, band[1], band[1])
+    track(cell, band[1], [inv_n.gates[0]], bus=BUS["set_b"], reach=inv_n.gates[1])
+    metal1_to(cell, inv_n.gates[1], inv_n.pad_y, band[2], band[2])
+    track(cell, band[2], [inv_n.gates[1]], bus=BUS["reset_b"], reach=BUS["set_b"])
+    track(cell, band[3], [nor_n.gates[3]], bus=BUS["latch_b"], reach=BUS["set_b"])
+    track(cell, band[4], [nor_n.gates[1]], bus=BUS["set"])
+    track(cell, band[5], [nor_n.gates[0]], bus=BUS["reset"])
+
+    buffer_n = Fingers(cell, 3.4, band[5] + 0.5, 1.0, 0.13, ["VSS", "Q"], ["q_b"])
+    track(cell, buffer_n.track(0), [buffer_n.diffusions[0]], bus=BUS["shield"], strap=VSS_STRAP)
+    track(cell, buffer_n.track(1), [buffer_n.diffusions[1]], reach=Q_LANDING)
+    q_landing(cell, Q_LANDING, buffer_n.track(1))
     track(cell, buffer_n.pad_y, buffer_n.gates, bus=BUS["q_b"])
     rect(cell, "Metal4", Q_X - 0.1, 0.0, Q_X + 0.1, buffer_n.track(1) + 0.1)
 
@@ -483,7 +500,7 @@ def sense_amp():
     track(cell, lower_left.track(1), [lower_right.diffusions[1]], bus=BUS["reset_b"])
     track(cell, lower_left.pad_y, lower_right.gates[:2], bus=BUS["set_b"])
     crossing = lower_left.pad_y + TRACK
-    for x in lower_left.gates[1:]:
+    for x in lower_left.gates[1:] + lower_right.gates[:2]:
         metal1_to(cell, x, lower_left.pad_y, crossing, crossing)
     track(cell, crossing, lower_left.gates[1:], bus=BUS["reset_b"])
 
@@ -510,7 +527,8 @@ def sense_amp():
     # offsets and reach the two rows with mirrored straps.
     span = 2 * END_GAP + 6 * INPUT_LENGTH + 5 * PITCH_GAP
     x0 = CENTRE - span / 2
-    input_low = Fingers(cell, x0, set_b_y + 0.45, INPUT_FINGER, INPUT_LENGTH,
+    # a track's gap keeps set_b off the tail's strap
+    input_low = Fingers(cell, x0, set_b_y + 0.45 + TRACK, INPUT_FINGER, INPUT_LENGTH,
                         ["tail", "tail", "mid_reset", "tail", "mid_set", "tail", "tail"],
                         ["tail", "RBLB", "RBLB", "RBL", "RBL", "tail"])
     span = 2 * END_GAP + 4 * INPUT_LENGTH + 3 * PITCH_GAP
@@ -556,13 +574,16 @@ def sense_amp():
         contact(cell, x, top)
 
     # BUSES
-    bus(cell, "latch", nor_p.track(0), nor_n.pad_y)
-    bus(cell, "latch_b", nor_p.track(0), nor_n.pad_y + TRACK)
-    bus(cell, "set", nor_p.track(0), nor_n.pad_y + 2 * TRACK)
-    bus(cell, "reset", nor_p.track(1), nor_n.pad_y + 3 * TRACK)
+    # latch and reset_b run on past their last vias to match the lengths of
+    # latch_b and set_b beside them
+    bus(cell, "latch", nor_p.track(0), band[3])
+    bus(cell, "latch_b", nor_p.track(4), band[3])
+    bus(cell, "set", nor_p.track(0), band[4])
+    bus(cell, "reset", nor_p.track(1), band[5])
     bus(cell, "q_b", nor_p.track(1), buffer_n.pad_y)
-    bus(cell, "set_b", nor_p.pad_y + 3 * TRACK, set_b_y)
-    bus(cell, "reset_b", inv_p.pad_y, reset_b_y)
+    bus(cell, "shield", above[0], buffer_n.pad_y)
+    bus(cell, "set_b", p_band[1], set_b_y)
+    bus(cell, "reset_b", p_band[1], set_b_y)
     bus(cell, "mid_set", above[0], input_high.track(1))
     bus(cell, "mid_reset", above[0], input_high.track(1))
     bus(cell, "SAE", reset.pad_y, tail.pad_y)

@@ -121,6 +121,21 @@ def test_hysteresis_has_its_sign_and_the_offset_its_centre():
     assert figures["offset_mv"] == pytest.approx(2.0, abs=0.6)
 
 
+def test_kickback_step_at_the_change_stays_in_its_sweep():
+    inputs = staircase(1e-3, 80)
+    change = int(np.argmax(inputs[2:82] > 3e-3)) + 2
+    inputs[change:82] += 0.3e-3
+    figures = offset_figures(vectors_of(*waveforms(inputs, comparator(3e-3))))
+    assert figures["offset_up_mv"] == pytest.approx(3.0, abs=0.7)
+
+
+def test_steps_twice_as_long_split_the_sweep():
+    inputs = staircase(1e-3, 80)
+    inputs[42:82] += 1e-3 * np.arange(40)
+    with pytest.raises(OffsetError):
+        offset_figures(vectors_of(*waveforms(inputs, comparator(0.0))))
+
+
 def test_decisions_read_the_input_before_sae_and_q_after_it():
     inputs = [3e-3, -2e-3, 5e-3, -7e-3]
     found, outputs = decisions(*waveforms(inputs, comparator(0.0)))
