@@ -493,3 +493,76 @@ Precharge coupling PRE_B to one read bitline
   from PRE_B to each line, and the split is 317.3 mV at tt and 115.2 mV at
   ss (116.8 mV at ss with the schematic leaves), with the read lines run
   through the whole precharge.
+
+Offset sweep too slow on the real bitlines
+------------------------------------------
+
+- Seen: the first offset deck with the read stacks, 88 reads of one
+  sweep in a single transient with 16 extracted cells on the bitlines, had
+  not finished one sample at tt after 2 minutes. The ramp deck took 11 s.
+- Cause: every step of a 266 ns transient carries the 16 cells, the
+  precharge and the amplifier, and most of the 88 reads are far from the
+  decision.
+- Fix: the deck searches by bisection on the RWL width in its control
+  section, one 3.4 ns read a run, two timed reads and eleven search reads
+  a sample. Two samples took 32 s on two cores.
+
+Measures lost between the runs of the search
+--------------------------------------------
+
+- Seen: ``no such vector as v(rbl,rblb)`` in ``meas ... find``, and after
+  the second run ``vector delay_rise is not available``.
+- Cause: a measure takes a vector, not a node pair, and ``destroy all``
+  removes every measure with the plot of its run. A ``let`` made after a
+  run also lands in that run's plot.
+- Fix: the split is a ``let`` vector before the measure, and every value
+  that must outlive its run is kept in a control variable and read back in
+  the const plot.
+
+First drawn sense amplifier
+---------------------------
+
+- Seen: DRC gave 110 M1.b, 62 M2.c1, 40 V2.c1, 20 Metal2 off-grid, 2 M2.d
+  and 2 Cnt.b errors, and LVS found one SAE gate of the reset devices on a
+  net of its own.
+- Cause: tracks ended 5 nm past their vias, where an end needs 50 nm.
+  Metal1 fingers 0.16 um wide between 0.21 um pads and landings left 25 nm
+  notches. With 0.13 um gates a pad's Metal1 sat 0.155 um above the next
+  diffusion column and 0.045 um to its side, 0.16 um apart. Short tracks
+  were centred on 2.5 nm, 0.72 um tracks sat exactly on the Metal2 area
+  limit, and the ties' contacts were 0.14 um apart. The reset row's centre
+  pad had no Via1, left out to keep it from stacking under the bus's Via2.
+- Fix: tracks end 0.15 um past their outer vias and are at least 0.75 um
+  long, fingers are 0.21 um wide, pads sit 0.41 um above their Activ,
+  every shape is snapped to 5 nm, the tie contacts are 0.5 um apart, and
+  the centre pad gets its Via1 with the Via2 stacked on it.
+
+Systematic offset of the drawn amplifier
+----------------------------------------
+
+- Seen: with both pairs common-centroid, ``signoff run
+  signoff/sense_amp.toml`` (extracted amplifier) gave 5.3 mV at tt and
+  5.2 mV at sf, and no value at ss, ff and fs, whose offsets lay beyond the
+  ±6 mV sweep. The schematic gives 0.0 mV.
+- Cause: the wiring, not the devices. Averaging each mirrored pair of
+  extracted capacitances in a copy of the tt netlist took the offset to
+  0.0 mV when done for set_b and reset_b alone. set_b's gate track to the
+  SR latch's inverter ran 3.5 um beside reset's track in both latch
+  sections (1.7 fF against 0.02 fF the other way round), and set_b carried
+  1.6 fF to latch_b that reset_b did not have. Once those were gone,
+  reset_b was the heavier node by 0.9 fF, mostly from latch_b's bus running
+  past its last via beside reset_b, the VDD straps crossing only reset_b's
+  bus, reset_b's gate climbs in the latch rows and the tail's strap beside
+  set_b. About 7 mV a femtofarad of imbalance on these nodes.
+- Fix: in both SR latch sections set_b and reset_b now run side by side
+  between the latch and latch_b tracks, all four over the same span, with
+  set and reset on tracks of their own. The latch_b bus sits at 5.55 um,
+  mirroring latch, latch's and reset_b's buses run on to match the lengths
+  beside them, two VDD straps reach back over set_b's bus, set_b's pads
+  carry stubs as tall as reset_b's climbs, the input rows sit one track
+  higher and Q runs down the centre. Offsets from -0.19 to -0.49 mV at the
+  five corners, area 230.43 um2 from 222.56 um2.
+- The sweep now spans ±24 mV, so the missing-dummy fault (-15 to -23 mV)
+  gives a figure. At ss the previous decision's kickback shifts the sampled
+  input by about 0.13 mV where the decision changes, which split a sweep at
+  the 20 % step tolerance; the tolerance is now 50 %.

@@ -10,7 +10,9 @@ from jacora.waveform import crossings
 INPUT_LEAD = 50e-12              # input is read this long before SAE rises
 RESOLVED = 0.3                   # of the SAE swing, Q's least distance from mid-rail
 MIN_STEPS = 10
-STEP_TOLERANCE = 0.2
+# At ss the previous decision's kickback shifts the sampled input by up to
+# 0.15 mV of a 0.5 mV step where the decision changes.
+STEP_TOLERANCE = 0.5
 
 
 class OffsetError(ValueError):
@@ -101,8 +103,10 @@ def offset_figures(vectors):
     if set(found) != {"up", "down"}:
         raise OffsetError(f"expected one up and one down sweep, found {sorted(found) or 'none'}")
 
+    offset = (found["up"] + found["down"]) / 2
     return {
-        "offset_mv": 1e3 * (found["up"] + found["down"]) / 2,
+        "offset_mv": 1e3 * offset,
+        "offset_magnitude_mv": 1e3 * abs(offset),
         "offset_up_mv": 1e3 * found["up"],
         "offset_down_mv": 1e3 * found["down"],
         "hysteresis_mv": 1e3 * (found["up"] - found["down"]),

@@ -108,6 +108,7 @@ def test_offset_of_a_comparator_in_both_sweeps(offset, step, count):
     inputs = staircase(step, count, first=-count * step / 2 + step / 4)
     figures = offset_figures(vectors_of(*waveforms(inputs, comparator(offset))))
     assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=step * 1e3 / 4 + 0.05)
+    assert figures["offset_magnitude_mv"] == pytest.approx(abs(offset) * 1e3, abs=step * 1e3 / 4 + 0.05)
     assert abs(figures["hysteresis_mv"]) < step * 1e3 / 2 + 1e-6
 
 
@@ -118,6 +119,21 @@ def test_hysteresis_has_its_sign_and_the_offset_its_centre():
     assert figures["offset_down_mv"] == pytest.approx(-1.0, abs=0.6)
     assert figures["hysteresis_mv"] == pytest.approx(6.0, abs=1.0)
     assert figures["offset_mv"] == pytest.approx(2.0, abs=0.6)
+
+
+def test_kickback_step_at_the_change_stays_in_its_sweep():
+    inputs = staircase(1e-3, 80)
+    change = int(np.argmax(inputs[2:82] > 3e-3)) + 2
+    inputs[change:82] += 0.3e-3
+    figures = offset_figures(vectors_of(*waveforms(inputs, comparator(3e-3))))
+    assert figures["offset_up_mv"] == pytest.approx(3.0, abs=0.7)
+
+
+def test_steps_twice_as_long_split_the_sweep():
+    inputs = staircase(1e-3, 80)
+    inputs[42:82] += 1e-3 * np.arange(40)
+    with pytest.raises(OffsetError):
+        offset_figures(vectors_of(*waveforms(inputs, comparator(0.0))))
 
 
 def test_decisions_read_the_input_before_sae_and_q_after_it():
