@@ -33,7 +33,7 @@ xselect selected vbench vbench 0 sg13g2_buf_2
 xidle idle low vbench 0 sg13g2_buf_2
 
 * CORE
-xdut vdd 0 wren rden cden pre_b wden sae
+xcore vdd 0 wren rden cden pre_b wden sae
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
 + idle idle idle idle idle idle idle idle idle idle idle idle idle idle selected selected
 + data data data data data data data data data data data data data data data data
