@@ -124,8 +124,8 @@ xfail3_load fail_addr3_next fail_addr3 vdd 0 sg13g2_inv_1
 * uic: the operating point of the whole macro took 10 minutes of gmin
 * stepping at ss. The capacitors start uncharged, so the cells settle from
 * their .ic in the first 10 ns, well before any access or window.
-.options reltol=1e-3
-.tran 0.1n {stop_time} 0 0.2n uic
+.options reltol=1e-3 klu
+.tran 0.1n {stop_time} 0 1n uic
 .control
 run
 let steps_per_cycle = length(time) * 20e-9 / time[length(time) - 1]
