@@ -11,8 +11,8 @@ INPUT_LEAD = 50e-12              # input is read this long before SAE rises
 RESOLVED = 0.3                   # of the SAE swing, Q's least distance from mid-rail
 MIN_STEPS = 10
 # At ss the previous decision's kickback shifts the sampled input by up to
-# 0.15 mV of a 0.5 mV step where the decision changes.
-STEP_TOLERANCE = 0.5
+# 0.25 mV of a 0.5 mV step where the decision changes.
+STEP_RATIO = 2.0
 
 
 class OffsetError(ValueError):
@@ -45,16 +45,21 @@ def decisions(times, sae, rbl, rblb, q):
     return np.array(inputs), np.array(outputs, dtype=bool)
 
 
+def similar(step, following):
+    """Steps of one sign whose sizes differ by at most a factor of STEP_RATIO."""
+    if step == 0 or step * following <= 0:
+        return False
+    return max(abs(step), abs(following)) <= STEP_RATIO * min(abs(step), abs(following))
+
+
 def sweeps(inputs):
-    """Index ranges of the runs of at least MIN_STEPS equal steps of one sign."""
+    """Index ranges of the runs of at least MIN_STEPS similar steps of one sign."""
     steps = np.diff(inputs)
     runs = []
     start = 0
     while start < steps.size:
-        step = steps[start]
         stop = start
-        while (stop + 1 < steps.size and step != 0
-               and abs(steps[stop + 1] - step) <= STEP_TOLERANCE * abs(step)):
+        while stop + 1 < steps.size and similar(steps[stop], steps[stop + 1]):
             stop += 1
         if stop - start + 1 >= MIN_STEPS:
             runs.append((start, stop + 2))

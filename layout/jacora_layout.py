@@ -224,7 +224,7 @@ def bitcell():
 # its row climbs on a Metal3 bus; Metal2 tracks join the pins of a row to it.
 INPUT_FINGER = 1.25              # MIN1 and MIN2, 4 fingers each over two rows
 INPUT_LENGTH = 0.5
-TAIL_FINGER = 0.6
+TAIL_FINGER = 1.2
 LATCH_N_FINGER = 2.25            # MNL1 and MNL2
 LATCH_N_LENGTH = 0.4
 LATCH_P_FINGER = 1.25            # MPL1 and MPL2

@@ -124,14 +124,14 @@ def test_hysteresis_has_its_sign_and_the_offset_its_centre():
 def test_kickback_step_at_the_change_stays_in_its_sweep():
     inputs = staircase(1e-3, 80)
     change = int(np.argmax(inputs[2:82] > 3e-3)) + 2
-    inputs[change:82] += 0.3e-3
+    inputs[change:82] += 0.6e-3
     figures = offset_figures(vectors_of(*waveforms(inputs, comparator(3e-3))))
     assert figures["offset_up_mv"] == pytest.approx(3.0, abs=0.7)
 
 
-def test_steps_twice_as_long_split_the_sweep():
+def test_steps_three_times_as_long_split_the_sweep():
     inputs = staircase(1e-3, 80)
-    inputs[42:82] += 1e-3 * np.arange(40)
+    inputs[42:82] += 2e-3 * np.arange(40)
     with pytest.raises(OffsetError):
         offset_figures(vectors_of(*waveforms(inputs, comparator(0.0))))
 
@@ -183,3 +183,9 @@ def test_main_fails_on_a_garbled_rawfile(tmp_path, monkeypatch):
     (tmp_path / "sa_offset.raw").write_bytes((CASES / "sa_garbled.raw").read_bytes())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert sa_offset.main() != 0
+
+
+def test_similar_steps_in_both_orders():
+    assert sa_offset.similar(1e-3, 1.5e-3) and sa_offset.similar(1.5e-3, 1e-3)
+    assert not sa_offset.similar(1e-3, 2.5e-3) and not sa_offset.similar(2.5e-3, 1e-3)
+    assert not sa_offset.similar(1e-3, -1e-3) and not sa_offset.similar(0.0, 1e-3)

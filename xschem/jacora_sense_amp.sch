@@ -6,12 +6,12 @@ S {}
 E {}
 T {STRONGARM} 0 -260 0 0 0.4 0.4 {}
 T {set_b falls when RBL is above RBLB} 0 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTAIL w=1.2u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MTAIL w=2.4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 20 600 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 630 0 1 {name=l4 lab=VSS}
-T {two fingers between the input rows, sets the evaluation current} -80 640 0 0 0.2 0.2 {}
+T {evaluation current: 1.2u took 1.7 ns SAE to Q at ss} -80 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MIN1 w=5u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l5 lab=mid_set}
 C {lab_pin.sym} -20 450 0 0 {name=l6 lab=RBL}
