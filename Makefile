@@ -80,10 +80,14 @@ build/spice/jacora_bist.spice: build/rtl/jacora_bist.json jacora/gatelevel.py | 
 
 # LAYOUT PLOTS
 # The corner window assumes the array's lower left corner at the origin.
-plots: build/gds/jacora_bitcell.gds build/gds/jacora_array.gds | venv
+plots: build/gds/jacora_bitcell.gds build/gds/jacora_array.gds build/gds/jacora_core.gds | venv
 	$(PYTHON) layout/plot_layout.py build/gds/jacora_bitcell.gds jacora_bitcell doc/bitcell_layout.png
 	$(PYTHON) layout/plot_layout.py build/gds/jacora_array.gds jacora_array doc/array_corner.png \
 	  --window 0 0 18 15
+	$(PYTHON) layout/plot_layout.py build/gds/jacora_core.gds jacora_core doc/column_slice.png \
+	  --window 0 -45.2 6.4 4.5
+	$(PYTHON) layout/plot_layout.py build/gds/jacora_core.gds jacora_core doc/core_corner.png \
+	  --window -22.2 -45.2 13 10
 
 # DATASHEET PLOTS
 # From the output of a signoff run of signoff/jacora.toml (its values.csv,
