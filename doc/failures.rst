@@ -562,7 +562,68 @@ Systematic offset of the drawn amplifier
   carry stubs as tall as reset_b's climbs, the input rows sit one track
   higher and Q runs down the centre. Offsets from -0.19 to -0.49 mV at the
   five corners, area 230.43 um2 from 222.56 um2.
-- The sweep now spans ±24 mV, so the missing-dummy fault (-15 to -23 mV)
-  gives a figure. At ss the previous decision's kickback shifts the sampled
-  input by about 0.13 mV where the decision changes, which split a sweep at
-  the 20 % step tolerance; the tolerance is now 50 %.
+- The sweep now spans ±48 mV in 1 mV steps, so the missing-dummy fault
+  (-17.6 to -27.6 mV with the doubled tail below) gives a figure. At ss the
+  previous decision's kickback shifts the sampled input by up to 0.25 mV
+  where the decision changes, which split a sweep at the 20 % step
+  tolerance. A sweep now runs on while neighbouring steps of one sign are
+  within a factor of two of each other.
+
+Read enable through a NOR2
+--------------------------
+
+- Seen: ending RWL after SAE with RDEN made by a NOR2 of the read phase
+  and SAE delayed RWL's rise by about 100 ps, and the split at SAE fell to
+  94 mV in read_margin.
+- Cause: the NOR2's series PMOS drove the row drivers' RDEN line slowly.
+- Fix: RDEN is an inv_2 after a nand3_1 of the access phase, WE_B and
+  SAE_N, so the line is driven by an inverter again.
+
+One name for two helpers in the layout script
+---------------------------------------------
+
+- Seen: the column periphery brought a second ``TRACKS`` table into the
+  layout script beside the row driver's, and the sense amplifier a
+  ``track`` function with another signature than the row driver's. In one
+  module the later definition replaces the earlier one.
+- Cause: each leaf had been written in a branch of its own with its own
+  helpers and table names.
+- Fix: the write driver's table is ``DRIVER_TRACKS`` and the row driver's
+  single-line helper is ``run_metal2``.
+
+Sense amplifier at its neighbours in the core
+---------------------------------------------
+
+- Seen: the first core with the sense amplifier as its third slice failed
+  DRC with 32 Cnt.b, 38 V1.b and 56 M1.e errors, and after the first fix 38
+  M2.b, while the amplifier alone was clean.
+- Cause: the amplifier's substrate tie contacts sat on its top rail, 0.04 um
+  from the write driver's tie row. Its strap vias sat 0.15 um in from the
+  column edge, 0.11 um from their mirrors in the next column. The VSS strap
+  and its mirror merged into a 0.54 um line, which needs 0.22 um of space,
+  and the input and latch rows' outer diffusions were 0.185 um from it.
+  The moved vias then left their Metal2 tracks 0.055 um short of the edge.
+- Fix: the tie contacts sit 0.2 um below the rail's centre at 2.0 and 2.5 um,
+  the strap vias sit 0.205 um in on a Metal1 pad with their tracks carried
+  to the edge, and the VSS strap is 0.2 um wide.
+
+Core read bench with a different instance name
+----------------------------------------------
+
+- Seen: ngspice stopped with ``.ic syntax error`` on the core read bench
+  after ``IC on non-existent node - xcore.xarray_xcell_0_0_q``.
+- Cause: the generated initial conditions name the core ``xcore`` and the
+  bench named it ``xdut``.
+- Fix: the bench's instance is ``xcore``.
+
+Slow decision on the extracted core at ss
+-----------------------------------------
+
+- Seen: core_read gave 2.57 ns from RDEN to Q at ss against its 2.5 ns row,
+  with the amplifier taking 1.72 ns from SAE to a rising Q
+  (sa_systematic, ss, extracted amplifier).
+- Cause: the amplifier sized for read energy kept the 1.2u/0.5u tail, whose
+  current sets the evaluation time of the larger latch nodes.
+- Fix: the tail is 2.4u/0.5u in two fingers, and SAE to Q at ss is 1.42 ns.
+  core_read at ss is 2.38 ns. The systematic offset stays within
+  0.06 to 0.50 mV.
