@@ -106,10 +106,13 @@ def analyse(data):
                 raise ValueError(f"read at {start * 1e9:.2f} ns: SAE never rises")
             split = abs(value_at(data, "v(rbl)", sae_rise[0])
                         - value_at(data, "v(rblb)", sae_rise[0]))
+            high = "v(rbl)" if stored else "v(rblb)"
+            after = (time >= sae_rise[0]) & (time < stop)
+            high_low = float(np.min(data[high][after]))
             output = value_at(data, "v(q)", stop - SAMPLE_BEFORE_EDGE)
             valid = abs(output - half) > 0.3 * vdd
             access = access_time(data, start, stop, stored, half)
-            reads.append((start, stored, split, valid and (output > half) == stored, access))
+            reads.append((start, stored, split, valid and (output > half) == stored, access, high_low))
 
     for bit in (False, True):
         if not any(entry[1] == bit for entry in writes):
@@ -124,7 +127,7 @@ def report(writes, reads):
         print(f"write {int(bit)} at {start * 1e9:.2f} ns: complete at "
               f"{(done - start) * 1e9:.3f} ns, WWL falls at {(wwl_fall - start) * 1e9:.3f} ns, "
               f"low node rises {rise * 1e3:.1f} mV after")
-    for start, bit, split, correct, access in reads:
+    for start, bit, split, correct, access, _ in reads:
         timing = "not timed" if access is None else f"CLK to Q {access * 1e9:.3f} ns"
         print(f"read {int(bit)} at {start * 1e9:.2f} ns: split {split * 1e3:.1f} mV, "
               f"{timing}, {'correct' if correct else 'wrong'}")
@@ -138,6 +141,7 @@ def report(writes, reads):
         "write_end_rise_mv": max(entry[4] for entry in writes) * 1e3,
         "read_errors": sum(1 for entry in reads if not entry[3]),
         "clk_to_q_ns": max(timed) * 1e9,
+        "high_bitline_min_v": min(entry[5] for entry in reads),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

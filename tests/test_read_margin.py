@@ -23,7 +23,7 @@ def bump(time, when, height, width=0.4):
 
 
 def column(split_one=0.2, split_zero=0.12, done_one=8.0, done_zero=49.0, q_out=(1, 0),
-           rise_one=0.0, rise_zero=0.0):
+           rise_one=0.0, rise_zero=0.0, dip_one=0.0, dip_zero=0.0):
     """Write 1, read, write 0, read, with SAE 1 ns after each read edge.
 
     rise_one lifts nq, the low node after the write of 1, at 16 ns, and rise_zero
@@ -53,12 +53,14 @@ def column(split_one=0.2, split_zero=0.12, done_one=8.0, done_zero=49.0, q_out=(
     data["v(xdut.qc)"], data["v(xdut.nqc)"] = plate, VDD - plate
 
     # the falling bitline has lost exactly the split when SAE crosses VDD/2 (26.05 ns)
+    # the high bitline dips by dip_one or dip_zero 0.4 ns after SAE (kickback),
+    # and by 0.5 V before SAE of the first read, which must not count
     data["v(rblb)"] = ramp(time, [(0, VDD), (25.55, VDD), (26.05, VDD - split_one),
                                   (26.55, VDD - 2 * split_one), (35, VDD - 2 * split_one),
-                                  (35.5, VDD)])
+                                  (35.5, VDD)]) - bump(time, 66.5, dip_zero)
     data["v(rbl)"] = ramp(time, [(0, VDD), (65.55, VDD), (66.05, VDD - split_zero),
                                  (66.55, VDD - 2 * split_zero), (75, VDD - 2 * split_zero),
-                                 (75.5, VDD)])
+                                 (75.5, VDD)]) - bump(time, 26.5, dip_one) - bump(time, 25.3, 0.5)
     data["v(q)"] = ramp(time, [(0, 0), (27, 0), (27.1, q_out[0] * VDD),
                                (67, q_out[0] * VDD), (67.1, q_out[1] * VDD)])
     data["v(vdd)"] = np.full_like(time, VDD)
@@ -257,3 +259,19 @@ def test_no_toggling_read_fails(capsys):
     data["v(q)"] = ramp(data["time"], [(0, VDD), (60, VDD), (60.1, 0)])
     with pytest.raises(ValueError, match="no read toggles Q"):
         read_margin.report(*read_margin.analyse(data))
+
+
+def test_known_high_bitline_dip(capsys):
+    result = figures(column(dip_one=0.35), capsys)
+    assert result["high_bitline_min_v"] == pytest.approx(VDD - 0.35, abs=0.01)
+
+
+@pytest.mark.parametrize("one, zero", [(0.3, 0.45), (0.45, 0.3)])
+def test_deeper_dip_wins_either_order(one, zero, capsys):
+    result = figures(column(dip_one=one, dip_zero=zero), capsys)
+    assert result["high_bitline_min_v"] == pytest.approx(VDD - 0.45, abs=0.01)
+
+
+def test_dip_before_sae_and_low_bitline_are_not_counted(capsys):
+    result = figures(column(split_one=0.3, split_zero=0.3), capsys)
+    assert result["high_bitline_min_v"] == pytest.approx(VDD, abs=0.01)
