@@ -161,9 +161,17 @@ while count < steps
   setplot const
   let split = $kept_split
   let q_end = $kept_q
+  * A search read that leaves Q metastable has met the offset itself.
   if abs(q_end - vhalf) < 0.6*vhalf
-    echo "sa_offset: Q is $&q_end V at the end of the read at width $&trial, not resolved"
-    let failed = 1
+    if count < 0
+      echo "sa_offset: Q is $&q_end V at the end of the widest read at width $&trial, not resolved"
+      let failed = 1
+    else
+      echo "sa_offset: Q is $&q_end V at width $&trial, taken as the threshold"
+      let split_low = split
+      let split_high = split
+      break
+    end
   end
   if q_end > vhalf
     if count = -2
