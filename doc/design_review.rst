@@ -203,3 +203,84 @@ runs.
      - ``bist`` checks every operation against March C- from the reference
        (160 in all), and the fault ``march_skip_read`` fails
        ``logic_bench_failures``.
+
+Drawn periphery and core
+------------------------
+
+Findings 22 to 28 come from a third review, of the landing with the drawn
+array, the model and the controller, with the read_margin waveforms at tt
+and a copy of the power deck with one supply a block. This stage builds the
+drawn periphery and the core, so findings 27 and 28 are covered only for the
+16-word macro. Figures are from the CI run of this landing unless the row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Supply current at tt, 191.8 uA against 200 uA, with the sense
+       amplifiers at 71.4 uA.
+     - serious
+     - A goal of 150 uA with the three levers of the plan, each recorded in
+       ``doc/power.rst``. The goal is missed: 197.1 uA on the drawn
+       periphery after the third attempt.
+     - ``power`` at tt prints the total (row ``supply_current``) and
+       ``supply_current_{block}_ua`` for every block. The README gives the
+       breakdown.
+   * - 23
+     - The offset bench drove the amplifier through resistors into 30 fF,
+       not from a read stack on the bitline, and the StrongARM's kickback
+       pulls the high bitline down during every read.
+     - moderate
+     - ``sa_offset`` reads two extracted cells' stacks on extracted
+       bitlines with the drawn precharge, by bisection on the RWL width,
+       on the drawn amplifier. A metastable search read is taken as the
+       threshold.
+     - Row ``sa_offset_sigma`` at tt and ff, 30 samples. ``read_margin``
+       prints ``high_bitline_min_v``, the high bitline's lowest level after
+       SAE, given in the README at ss and ff.
+   * - 24
+     - The bitcell schematic gave R_TG x C_M near 50 ps at ss beside TN1.
+     - moderate
+     - The comment gives what the model's block simulations of the drawn
+       cell measured, 349 ps at tt and 9.3 ns at ss.
+     - The bitcell schematic.
+   * - 25
+     - CI took 38 to 42 minutes, three quarters of it in the pattern at
+       about 190 time steps a cycle.
+     - moderate
+     - The pattern runs with KLU and a 1 ns maximum step. At tt on the
+       schematic sense amplifier this gave 142.8 time steps a cycle against
+       193.9, and read access 1.6319 against 1.6345 ns (0.16 %). The
+       drawn blocks' configurations run beside the macro's on two cores.
+     - The README's CPU table and CI time.
+   * - 26
+     - Ending RWL by dropping RDEN also ended SAE before the StrongARM had
+       resolved.
+     - serious
+     - RDEN, which only the row drivers use, is an inv_2 after a nand3_1 of
+       the access phase, WE_B and SAE_N, so RWL ends once SAE has fired.
+       SAE is gated with the read phase and holds until CLK falls, and
+       PRE_B stays on the read phase.
+     - ``pattern`` (read access and bit errors) and ``read_margin`` (split
+       and CLK to Q) at every corner, and ``core_read`` on the extracted
+       core.
+   * - 27
+     - 150 uA is out of reach of the easy levers.
+     - serious
+     - 150 uA is a goal with recorded attempts, and 200 uA stays the row.
+       The 64-word macro's supply row belongs to a later stage.
+     - ``power`` and ``doc/power.rst``.
+   * - 28
+     - CI time after the drawn leaves and the core.
+     - serious
+     - Each drawn leaf has a short bench of its own, the core one read, and
+       the sense amplifier's systematic offset one sweep. No single run is
+       over 20 minutes. The 64-word configuration belongs to a later stage.
+     - The README's CPU table.
