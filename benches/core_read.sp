@@ -46,6 +46,7 @@ xq15_load q15_next q15 vbench 0 sg13g2_inv_2
 * uic: every cell and output latch starts from its .ic, and the precharge
 * charges the bitlines in the first 4 ns.
 .save v(rden) v(sae) v(pre_b) v(q14) v(q15)
+.options klu
 .tran 20p 8n uic
 
 * MEASURES

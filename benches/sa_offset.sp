@@ -89,6 +89,7 @@ xload q_load q vdd vss sg13g2_inv_1
 
 .ic v(xdut.latch)={latch_start} v(xdut.latch_b)={vdd - latch_start}
 
+.options klu
 .tran 5p {tstop} 0 20p
 
 .control
