@@ -206,10 +206,12 @@ Results
 
 Every figure comes from the CI run of this landing (``.ci/run`` on a clean
 clone, which runs ``signoff run`` on each configuration in ``signoff/``),
-unless the row says otherwise. "Extracted" means the bitcell or the array
-simulated from its drawn GDS with extracted capacitance. The periphery
-(control, decoder, columns) is schematic in every run, and the controller in
-the pattern is its synthesised netlist in the kit's cells at transistor level.
+unless the row says otherwise. "Extracted" means a block simulated from its
+drawn GDS with extracted capacitance. The drawn leaves (bitcell, row driver,
+replica chain, precharge, write driver, sense amplifier) are extracted in
+every run of the macro's benches. The control, the predecode and the kit's
+gates are schematic with estimated wire loads, and the controller in the
+pattern is its synthesised netlist in the kit's cells at transistor level.
 
 .. list-table::
    :header-rows: 1
@@ -249,12 +251,12 @@ the pattern is its synthesised netlist in the kit's cells at transistor level.
      - 0
      - 0 at every corner
      -
-     - extracted word 15 and column 15, ``pattern``
+     - extracted word 15, column 15 and drawn leaves, ``pattern``
    * - Read access, CLK rise to Q
      - at most 6 ns (stretch 3 ns)
-     - 2.309 ns (tt 1.553)
+     - 3.039 ns (tt 1.995), stretch missed
      - ss
-     - extracted word and column, ``pattern``
+     - extracted word, column and drawn leaves, ``pattern``
    * - Hold SNM
      - at least 140 mV
      - 425.7 mV (tt 485.9)
@@ -272,39 +274,39 @@ the pattern is its synthesised netlist in the kit's cells at transistor level.
      - schematic cell, ``snm`` with mismatch
    * - Supply current, alternating write and read at 50 MHz
      - at most 200 uA
-     - 191.8 uA
+     - 197.1 uA
      - tt
-     - 256 extracted cells, ``power``
+     - 256 extracted cells and drawn leaves, ``power``
    * - Standby leakage
      - at most 250 nA
-     - 51.8 nA
+     - 55.3 nA
      - tt
-     - 256 extracted cells, ``leakage``
+     - 256 extracted cells and drawn leaves, ``leakage``
    * - Standby leakage at 105 C (stretch)
      - at most 2 uA
-     - 5.08 uA, missed
+     - 5.54 uA, missed
      - ff
-     - 256 extracted cells, ``leakage``
+     - 256 extracted cells and drawn leaves, ``leakage``
    * - Read bitline split at SAE
      - at least 72 mV
-     - 116.8 mV
+     - 200.9 mV
      - ss
-     - extracted cell, ``read_margin``
+     - extracted cell and drawn leaves, ``read_margin``
    * - Write complete before WWL falls, slack
      - at least 0 ns
-     - 4.85 ns
+     - 4.762 ns
      - ss
-     - extracted cell, ``read_margin``
+     - extracted cell and drawn leaves, ``read_margin``
    * - Rise of the low node after a write
      - at most 70 mV
-     - 6.6 mV
+     - 6.87 mV
      - ff
-     - extracted cell, ``read_margin``
-   * - Sense amplifier offset sigma, 30 samples
+     - extracted cell and drawn leaves, ``read_margin``
+   * - Sense amplifier offset sigma, 30 samples, read stacks on the bitlines
      - at most 8 mV
-     - 5.42 mV
-     - tt
-     - schematic, ``sa_offset`` with mismatch
+     - 5.99 mV (tt 5.42)
+     - ff
+     - extracted amplifier with mismatch, ``sa_offset``
    * - Write with the capacitor attached
      - at most 6 ns
      - 4.40 ns

@@ -259,6 +259,8 @@ names another run.
        schematic sense amplifier this gave 142.8 time steps a cycle against
        193.9, and read access 1.6319 against 1.6345 ns (0.16 %). The
        drawn blocks' configurations run beside the macro's on two cores.
+       With the drawn leaves extracted the pattern is back at about 31
+       minutes a corner, so CI stays over its aim.
      - The README's CPU table and CI time.
    * - 26
      - Ending RWL by dropping RDEN also ended SAE before the StrongARM had
@@ -281,6 +283,9 @@ names another run.
      - CI time after the drawn leaves and the core.
      - serious
      - Each drawn leaf has a short bench of its own, the core one read, and
-       the sense amplifier's systematic offset one sweep. No single run is
-       over 20 minutes. The 64-word configuration belongs to a later stage.
+       the sense amplifier's systematic offset one sweep. These take about
+       14 minutes on 2 cores beside the macro's configuration. The pattern
+       still takes 30 to 32 minutes a corner, over the 20-minute aim, and
+       CI 45.4 minutes. Splitting the pattern into two decks is the lever
+       left. The 64-word configuration belongs to a later stage.
      - The README's CPU table.

@@ -4,7 +4,7 @@ Jacora is a soft-error-hardened 16-word by 16-bit configuration SRAM macro on IH
 
 The gates conduct in standby and open for a write. The write drivers flip the latch with the capacitor cut off, the replica chain then reconnects the capacitor while WWL is still high, and the drivers rewrite the cell with the capacitor attached. Reads use a separate two-transistor stack on each storage node and a StrongARM sense amplifier per column, so a read never disturbs the latch. A write ends with WWL first, then the write drivers let go, and only then do the address and data latches pass the next cycle's inputs.
 
-The bitcell is drawn with its 3.0 um MIM above it, and one KLayout script tiles it into the 16 by 16 array. Both pass the kit's DRC and LVS in their own configurations, and every bench simulates the extracted cell. The row driver and the replica chain are drawn by the same script and simulated from their extractions as well. The rest of the periphery (control, predecode, columns) is still schematic and SPICE. A March C- controller in SystemVerilog sits in front of the macro, and a model computes the critical charge from block simulations of the extracted cell. `doc/datasheet.rst` is the datasheet.
+The bitcell is drawn with its 3.0 um MIM above it, and one KLayout script (`layout/jacora_layout.py`) draws every leaf of the array, the rows and the columns: the bitcell, the row driver, the replica chain, the precharge, the write driver and the sense amplifier. The same script tiles the 16 by 16 array and assembles the core from the array, 16 row drivers and 16 column slices. Each drawn leaf and the core pass the kit's DRC and LVS in their own configurations, and every bench of the macro simulates the drawn leaves extracted. The control, the predecode and the kit's gates stay schematic, with estimated wire loads. A March C- controller in SystemVerilog sits in front of the macro, and a model computes the critical charge from block simulations of the extracted cell. `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
@@ -37,7 +37,7 @@ With TEST low the controller's mux passes the user pins to the macro combination
 
 ## Results
 
-Every figure below comes from the CI run of this landing (`signoff run` on each configuration in `signoff/`, ngspice 45 with the kit's PSP models), unless its run says otherwise. "Extracted" means the bitcell or the array simulated from its drawn GDS, with capacitance extracted by signoff. The periphery in the macro's benches was schematic in that run, which is why signoff prints those rows as met on the schematic. Since then the row driver and the replica chain are extracted in every bench, and the figures that moved are given under Layout. The pattern runs the synthesised controller in front of the macro, in the kit's cells at transistor level.
+Every figure below comes from the CI run of this landing (`signoff run` on each configuration in `signoff/`, ngspice 45 with the kit's PSP models), unless its run says otherwise. "Extracted" means a block simulated from its drawn GDS, with capacitance extracted by signoff. In the macro's benches every drawn leaf (bitcell, row driver, replica chain, precharge, write driver, sense amplifier) is extracted, and the control, the predecode and the kit's gates are schematic with estimated wire loads, which is why signoff prints the macro's rows as met on the schematic. The pattern runs the synthesised controller in front of the macro, in the kit's cells at transistor level.
 
 | Row | Limit | Figure | Worst corner | Run |
 |---|---|---|---|---|
@@ -46,18 +46,18 @@ Every figure below comes from the CI run of this landing (`signoff run` on each 
 | Critical charge, gates conducting / held open | | 27.5 fC / 14.8 fC | tt | qcrit, tt, extracted cell |
 | Model against transistors, critical charge | at most 10 % | 0.69 % (tt 0.55, ff 0.45, sf 0.60, fs 0.46) | ss | model, every corner, model from block simulations of the extracted cell |
 | Model's critical charge ratio, q / nq (our rows) | at least 1.3 | 1.708 / 1.716 (tt 1.846 / 1.856) | fs | model, every corner, model |
-| Pattern bit errors | 0 | 0 at every corner | | pattern, every corner, extracted word 15 and column 15, controller in front with TEST low |
-| Read access, CLK to Q | at most 6 ns (stretch 3 ns) | 2.309 ns (tt 1.553, sf 2.031, ff 1.282, fs 1.195) | ss | pattern, every corner, extracted word and column, controller in front |
+| Pattern bit errors | 0 | 0 at every corner | | pattern, every corner, extracted word 15, column 15 and drawn leaves, controller in front with TEST low |
+| Read access, CLK to Q | at most 6 ns (stretch 3 ns) | 3.039 ns, stretch missed by 39 ps (tt 1.995, sf 2.545, ff 1.545, fs 1.534) | ss | pattern, every corner, extracted word, column and drawn leaves, controller in front |
 | Hold SNM | at least 140 mV | 425.7 mV (tt 485.9) | sf | snm, every corner, extracted cell |
 | Hold SNM mean - 4 sigma, ss, 1.08 V, 100 samples | at least 50 mV | 452.8 mV (mean 479.7, sigma 6.73) | ss | snm, mismatch, schematic cell |
 | Hold SNM mean - 4 sigma, ff, 1.08 V, 100 samples | at least 50 mV | 361.4 mV (mean 389.1, sigma 6.91) | ff | snm, mismatch, schematic cell |
-| Supply current, alternating write and read at 50 MHz | at most 200 uA | 191.8 uA | tt | power, tt, 256 extracted cells |
-| Standby leakage | at most 250 nA | 51.8 nA | tt | leakage, tt, 256 extracted cells |
-| Standby leakage, ff, 105 C (stretch) | at most 2 uA | 5.08 uA, missed | ff | leakage, ff, 256 extracted cells |
-| Read bitline split at SAE (our row) | at least 72 mV | 116.8 mV (tt 325.1) | ss | read_margin, every corner, extracted cell |
-| Write complete before WWL falls (our row) | at least 0 ns of slack | 4.85 ns (tt 6.45) | ss | read_margin, every corner, extracted cell |
-| Rise of the low node after a write (our row) | at most 70 mV | 6.6 mV (tt 4.4) | ff | read_margin, every corner, extracted cell |
-| Sense amplifier offset sigma, 30 samples (our row) | at most 8 mV | 5.42 mV | tt | sa_offset, mismatch, schematic |
+| Supply current, alternating write and read at 50 MHz | at most 200 uA (goal 150 uA) | 197.1 uA, goal missed | tt | power, tt, 256 extracted cells and drawn leaves |
+| Standby leakage | at most 250 nA | 55.3 nA | tt | leakage, tt, 256 extracted cells and drawn leaves |
+| Standby leakage, ff, 105 C (stretch) | at most 2 uA | 5.54 uA, missed | ff | leakage, ff, 256 extracted cells and drawn leaves |
+| Read bitline split at SAE (our row) | at least 72 mV | 200.9 mV (tt 454.5) | ss | read_margin, every corner, extracted cell and drawn leaves |
+| Write complete before WWL falls (our row) | at least 0 ns of slack | 4.762 ns (tt 6.404) | ss | read_margin, every corner, extracted cell and drawn leaves |
+| Rise of the low node after a write (our row) | at most 70 mV | 6.87 mV (tt 3.78) | ff | read_margin, every corner, extracted cell and drawn leaves |
+| Sense amplifier offset sigma, 30 samples, read stacks on the bitlines (our row) | at most 8 mV | 5.99 mV (tt 5.42) | ff | sa_offset, tt and ff, mismatch on the extracted amplifier, two extracted cells' stacks on the bitlines, drawn precharge |
 | Write with the capacitor attached (our row) | at most 6 ns | 4.40 ns | ss | bitcell_write, every corner, extracted cell (signoff/bitcell.toml) |
 | Written difference held after WWL falls (our row) | at least 1 V | 1.079 V | ss | bitcell_write, every corner, extracted cell |
 | RWL to a 100 mV drop on the read bitline, farthest cell (our row) | at most 300 ps | 115.4 ps | ss | array_read, every corner, extracted array (signoff/array.toml) |
@@ -69,6 +69,24 @@ Every figure below comes from the CI run of this landing (`signoff run` on each 
 | Controller setup slack, slow / fast Liberty corner, 5 % derate | at least 0 | 0.183 / 0.365 ns | slow | flow, routed controller |
 | Controller hold slack, slow / fast Liberty corner, 5 % derate | at least 0 | 0.188 / 0.077 ns | fast | flow, routed controller |
 
+With the drawn leaves the read access at ss is 3.039 ns, 39 ps over the 3 ns stretch row, which gates nothing. It was 2.309 ns with the schematic periphery. Most of the difference is in the sense amplifier: sized for read energy and then extracted, it took 1.72 ns from SAE to a rising Q at ss, and the doubled tail brought that to 1.42 ns (sa_systematic, ss, `doc/failures.rst`). The read of the extracted core from RDEN to Q takes 2.385 ns at ss (core_read).
+
+The StrongARM's kickback pulls the high read bitline down once SAE fires. Its lowest level after SAE is 0.713 V at ss and 0.723 V at ff (0.725 V at tt), from `high_bitline_min_v` of read_margin in the CI run, with the extracted cell and the drawn leaves. The precharge restores it in the next CLK low phase.
+
+The offset bench reads two extracted cells' stacks on bitlines that carry 16 extracted cells and the drawn precharge, and applies the kit's mismatch to the extracted amplifier. Its samples centre on +7.9 mV at tt and +9.5 mV at ff (-2.4 to 23.2 mV over the 30 samples at ff, CI run). The systematic offset of the amplifier alone is within 0.5 mV (sa_systematic), so we put the rest down to the bitcell's unequal RBL and RBLB capacitance (1.30 against 0.83 fF a cell), but that was not measured apart. The split at SAE is at least 200.9 mV.
+
+The power bench gives each block its own supply and prints its share (power, tt, CI run, 256 extracted cells and drawn leaves). `doc/power.rst` gives the three attempts toward the 150 uA goal.
+
+| Block | Supply current at tt |
+|---|---|
+| Sense amplifiers | 83.9 uA |
+| Control | 45.6 uA |
+| Write drivers | 24.7 uA |
+| Array | 18.5 uA |
+| Precharge | 14.4 uA |
+| Decoder and row drivers | 10.0 uA |
+| Total | 197.1 uA |
+
 The hold SNM mismatch rows stay on the schematic cell, as the specification gives them. The mismatch samples of the kit's devices need the schematic, and the extraction adds only capacitance, which does not move a DC transfer curve.
 
 The strike on q is the worse polarity at every corner but sf, where the strike on nq is 0.6 % lower. At fs, the worst corner, the q strike gives 1.702 and the nq strike 1.717, so the cell's figure is 1.702.
@@ -76,14 +94,15 @@ The strike on q is the worse polarity at every corner but sf, where the strike o
 Every planted fault is caught in CI:
 
 - `tg_gate_cd` (TN1's gate contacted to CD in the layout script, GDS rebuilt): qcrit_ratio falls to 0.977 at fs, 1.068 at tt, 1.087 at ss and 1.140 at ff. At sf the fast PMOS alone carries q to the capacitor and the ratio stays at 1.742, so the fault fails four of the five corners.
-- `sae_tap_early` (SAE tapped two replica stages early): on the schematic chain the split at SAE fell to 0.12 mV at ss and stayed below 72 mV at all five corners, 56.8 mV at most (ff). The chain is now drawn, so the fault moves the SAE label in the layout script as well, and a patched copy gave 21.9 mV at ff with the extracted chain (read_margin at ff only).
+- `sae_tap_early` (SAE tapped after the chain's second stage in place of its fourth, in the schematic and in the layout script): with the drawn leaves the split at SAE falls to 0.58 mV at ss and stays below 72 mV at all five corners, 59.5 mV at most.
 - `mim_edge` (the MIM moved to within the MIM space of the tile edge): DRC of the array fails on MIM.b.
 - `tg_gate_cd_model` (the same gate-polarity slip, run through the model): the model's ratio falls to 0.977 at fs and fails `model_ratio_q` at four of the five corners. At sf it gives 1.742, for the same reason as above.
+- `latch_dummy_missing` (the layout script draws the lower left half of the sense amplifier's NMOS latch pair without its end dummy, `signoff/sense_amp.toml`): the systematic offset of the drawn amplifier reaches -17.6 mV at ss to -27.6 mV at ff against 1.5 mV, at all five corners.
 - `march_skip_read` (the down r0 w1 element of the controller loses its read): the controller's bench counts 2050 failed checks, because every run now takes 144 operations. March C- reads each single-cell fault in two elements, so the detected fraction stays at 100 %, and the sequence check catches the fault.
 
-The runs at the crossings of the ranges (fast and hot at 1.08 V, slow and cold against the smallest passives, fast and hot against the largest passives, slow and cold at 1.32 V) are in `doc/crossings.rst`. Every row is met there. The lowest critical charge ratio of all, 1.691, is at ss with 1.08 V, -40 C and bcs passives.
+The runs at the crossings of the ranges (fast and hot at 1.08 V, slow and cold against the smallest passives, fast and hot against the largest passives, slow and cold at 1.32 V) are in `doc/crossings.rst`, from the last landing with the schematic periphery. Every row was met there. The lowest critical charge ratio of all, 1.691, is at ss with 1.08 V, -40 C and bcs passives.
 
-The stretch leakage row is missed by 2.5 times. `doc/leakage.rst` gives the breakdown by block and the three attempts. The control's kit latches, the array's latches and the read stacks fed by the precharge alone draw about 2 uA at ff, so the row is out of reach without new input latches, a new bitcell and floating bitlines in standby.
+The stretch leakage row is missed by 2.8 times (5.54 uA, of which the sense amplifiers draw 1.86 uA). `doc/leakage.rst` gives the breakdown by block and the three attempts. The control's kit latches, the array's latches and the read stacks fed by the precharge alone draw about 2 uA at ff, so the row is out of reach without new input latches, a new bitcell and floating bitlines in standby.
 
 ## Layout
 
@@ -93,29 +112,44 @@ The stretch leakage row is missed by 2.5 times. `doc/leakage.rst` gives the brea
 | jacora_array | 104.0 by 72.24 um with the rail straps | 7525 um2 |
 | jacora_row_driver | 21.33 by 4.5 um row pitch | 96.0 um2 a row (108.4 um2 as signoff measures it, with the well and ties past the rails) |
 | jacora_replica_chain | 11.1 by 4.5 um | 50.0 um2 (56.3 um2 as signoff measures it) |
+| jacora_precharge | 6.4 by 2.2 um column pitch | 14.1 um2 (14.8 um2 as signoff measures it) |
+| jacora_write_driver | 6.4 by 6.5 um | 41.6 um2 (44.1 um2 as signoff measures it) |
+| jacora_sense_amp | 6.4 by 35.98 um | 230.2 um2 (234.3 um2 as signoff measures it) |
+| jacora_core | 125.33 by 117.3 um | 14703 um2 |
 
-The q side of the cell is drawn once and mirrored about the centre line. Rails and ties are on Metal1 at the cell's edges, row lines on Metal2 and bitlines on Metal3. Metal5 is the nqc plate, and TopMetal1 comes down from the top plate (qc) to a Metal5 island beside it. Odd rows and columns of the array are mirrored. `doc/bitcell_layout.png` and `doc/array_corner.png` are drawn from the GDS by `make plots` (`layout/plot_layout.py`).
+The q side of the cell is drawn once and mirrored about the centre line. Rails and ties are on Metal1 at the cell's edges, row lines on Metal2 and bitlines on Metal3. Metal5 is the nqc plate, and TopMetal1 comes down from the top plate (qc) to a Metal5 island beside it. Odd rows and columns of the array are mirrored. `doc/bitcell_layout.png` and `doc/array_corner.png` are drawn from the GDS by `make plots` (`layout/plot_layout.py`), and so are `doc/column_slice.png` (column 0 from the sense amplifier up to the first row of cells) and `doc/core_corner.png` (the core's lower left corner, with the row drivers, the array's corner and two column slices).
 
-The row driver sits left of the array at its row pitch, with odd rows mirrored like the array's. Its three NAND3 selects come first, then the WWL, RWL, CD and CDB drivers, each a row of vertical gates with the NMOS above the VSS rail and the PMOS below the VDD rail. SELA and SELB enter on Metal2 at its left edge, WREN, RDEN and CDEN run through it on Metal3, and the four row lines leave on Metal2 at the array's track offsets. The replica chain is the same kind of row, six inverters long. Both pass DRC, LVS and their rows at every corner in their own configurations (`signoff/row_driver.toml`, `signoff/replica_chain.toml`), and the kit's decks find nothing on a trial placement of two mirrored row drivers at the array's left edge.
+The row driver sits left of the array at its row pitch, with odd rows mirrored like the array's. Its three NAND3 selects come first, then the WWL, RWL, CD and CDB drivers, each a row of vertical gates with the NMOS above the VSS rail and the PMOS below the VDD rail. SELA and SELB enter on Metal2 at its left edge, WREN, RDEN and CDEN run through it on Metal3, and the four row lines leave on Metal2 at the array's track offsets and abut the array's row lines. The replica chain is the same kind of row, six inverters long.
+
+Each column slice stacks the precharge, the write driver and the sense amplifier under the array at its 6.4 um pitch, mirrored in odd columns like the array. The read bitlines run straight down on Metal3 from the array's edge at 0.85 um from each side, and PRE_B, WDEN and SAE run across the slices on Metal2. The sense amplifier's input pair, NMOS latch pair and PMOS latch pair are each drawn as a common-centroid group over two rows with a dummy at both ends, with the tail between the input rows. RBL and RBLB enter at mirrored offsets with mirrored straps, and every pair of mirrored nets runs on mirrored buses. set_b and reset_b, the StrongARM's outputs, run side by side between the SR latch's static latch lines over equal spans, because their coupling to set and reset alone moved the systematic offset by 10 mV (`doc/failures.rst`). Q leaves on Metal4 down the column's centre. The slices' rails run out on Metal1 to the row drivers' Metal3 straps. D stays on Metal4 at the write driver's lower edge, inside the core.
+
+The core's lower left corner below the row drivers is empty: the control and predecode, still schematic, are meant to go there.
+
+Every drawn leaf has a configuration of its own with the five locked corners and one row of ours on a short bench, and the core has one read. Each passes DRC, LVS and its row at every corner in the CI run of this landing.
 
 | Row | Limit | Figure | Worst corner | Run |
 |---|---|---|---|---|
-| WREN to WWL at 0.9 VDD, row of 16 extracted cells (our row) | at most 1 ns | 0.663 ns (tt 0.525) | ss | row_driver, every corner, extracted driver and cells |
-| START to SAE (our row) | 0.2 to 1 ns | 0.252 to 0.426 ns (tt 0.314) | fs, ss | replica_chain, every corner, extracted chain |
-
-With the extracted row driver and chain, read_margin gave a split at SAE of 115.4 mV at ss and 337.2 mV at tt, against 109.7 and 313.0 mV with their schematics in the same runs on this machine. The write slack was 4.75 ns at ss (4.96 with the schematics) and read_margin's CLK to Q 2.22 ns at ss (2.12). The extracted chain is about a fifth slower than its schematic (`doc/failures.rst`).
+| WREN to WWL at 0.9 VDD, row of 16 extracted cells (our row) | at most 1 ns | 0.663 ns (tt 0.525) | ss | row_driver, every corner, extracted driver and cells (`signoff/row_driver.toml`) |
+| START to SAE (our row) | 0.2 to 1 ns | 0.252 to 0.426 ns (tt 0.314) | fs, ss | replica_chain, every corner, extracted chain (`signoff/replica_chain.toml`) |
+| PRE_B to a discharged RBL within 50 mV of VDD, 16 extracted cells (our row) | at most 1 ns | 0.239 ns (tt 0.171) | ss | precharge, every corner (`signoff/precharge.toml`) |
+| WDEN to the write bitline below 10 % of VDD, 16 extracted cells (our row) | at most 1 ns | 0.381 ns (tt 0.233) | ss | write_driver, every corner (`signoff/write_driver.toml`) |
+| Systematic offset of the drawn amplifier, no mismatch (our row) | at most 1.5 mV | 0.501 mV (tt 0.479, ss 0.062) | ff | sa_systematic, every corner (`signoff/sense_amp.toml`) |
+| Read of word 15, columns 14 and 15, RDEN to Q (our row) | at most 2.5 ns | 2.385 ns (tt 1.608, sf 2.082, ff 1.284, fs 1.239) | ss | core_read, every corner, extracted core (`signoff/core.toml`) |
+| Wrong values of Q14 and Q15 after that read (our row) | 0 | 0 at every corner | | core_read, every corner, extracted core |
 
 The extracted cell carries its share of every line. On the extracted array each line is within 10 % of sixteen times the cell's share (WWL 39.7 against 36.1 fF, RWL 29.0 against 29.7, CD 22.5 against 21.9, CDB 38.2 against 38.5, WBL 18.6 against 18.6, RBL 15.3 against 14.8 fF), so the pattern, power and leakage benches carry the array's loads through the extracted cells, and the array's estimated wire loads are gone.
 
-Our own LU.b and wide-metal space scripts (`jacora/rules.py`) find no violation on the drawn array, and the farthest part of an N+ area is 3.07 um from a substrate tie. signoff accepts a command bench only when it reads a netlist, so the two rules run in `make test` (`tests/test_drawn_rules.py`) and not as rows of `signoff/array.toml`. `signoff/pending` says so.
+Our own LU.b and wide-metal space scripts (`jacora/rules.py`) find no violation on the drawn array, and the farthest part of an N+ area is 3.07 um from a substrate tie. signoff accepts a command bench only when it reads a netlist, so the two rules run in `make test` (`tests/test_drawn_rules.py`) and not as rows of `signoff/array.toml`. `signoff/pending` says so. They were not run on the core.
 
 ## Open items
 
 Every part of the specification is built. `signoff/pending` holds two rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), and the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row.
 
+The supply current's goal of 150 uA at tt, which gates nothing, is missed after three recorded attempts (`doc/power.rst`). The best figure on the drawn periphery is 197.1 uA, within the 200 uA limit.
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine. It judges every figure against the specification's limits in `signoff/jacora.limits.toml`, a locked copy that the project does not edit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. This landing ends SIGNOFF PASS on every configuration: `signoff/array.toml`, `signoff/bitcell.toml` and `signoff/jacora.toml`. The stretch rows are printed and gate nothing, so the missed hot leakage row does not stop the PASS.
+The project needs `signoff`, the sign-off command installed on this machine. It judges every figure against the specification's limits in `signoff/jacora.limits.toml`, a locked copy that the project does not edit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. This landing ends SIGNOFF PASS on every configuration: the macro's (`signoff/jacora.toml`), the array's, the core's and those of the bitcell, the row driver, the replica chain, the precharge, the write driver and the sense amplifier. The stretch rows are printed and gate nothing, so the missed hot leakage row does not stop the PASS.
 
 On a fresh machine, two commands do all the set-up:
 
@@ -124,49 +158,52 @@ make signoff     # builds everything and runs signoff run on each configuration 
 make test        # builds everything and runs the tests of the project's own measurements
 ```
 
-The whole of CI took 37.9 minutes (2272 s) on 8 cores on this machine, from a clean clone with an empty HOME, and 41.5 minutes (2488 s) in a second run after two small refactors, which printed the same figures. The pattern, now with the synthesised controller in front of the macro, is the longest bench at about 30 minutes a corner, so CI is over its 30-minute aim.
+The whole of CI took 45.4 minutes (2726 s) on 8 cores on this machine, from a clean clone of this landing with an empty HOME, against an aim of 30 minutes. The pattern is the longest run at 30.1 to 31.6 minutes a corner, against an aim of 20 minutes a run. KLU and a 1 ns maximum step took the pattern from 193.9 to 142.8 time steps a cycle at tt with the schematic periphery, and read access from 1.6345 to 1.6319 ns (0.16 %, two runs of the pattern at tt before the sense amplifier was drawn). The drawn leaves' parasitics then took that gain back. The lever left is to split the pattern into two decks of 34 cycles, the second starting from the `.ic` states that `jacora/sequence.py` can write.
 
 `.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib, pytest, klayout and cocotb from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. Every package that the project imports was served by PyPI. ngspice, Icarus Verilog, xschem, KLayout, Magic, netgen, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts ($FLOW_HOME) and signoff come with the machine, and `.ci/run` fails when one is missing.
 
-`make selftest` runs the whole March C- in transistors once at tt, outside CI: the synthesised controller with TEST high in front of the macro with all 256 extracted cells (`benches/march.sp`, `longruns/jacora_selftest.toml`). On this landing it ended with test_done and test_pass high and fail_addr 0, after 160 operations on the macro pins, 80 of them reads, in 124 minutes on one thread.
+`make selftest` runs the whole March C- in transistors once at tt, outside CI: the synthesised controller with TEST high in front of the macro with all 256 extracted cells (`benches/march.sp`, `longruns/jacora_selftest.toml`). It was not rerun with the drawn periphery. On the last landing, with the schematic periphery, it ended with test_done and test_pass high and fail_addr 0, after 160 operations on the macro pins, 80 of them reads, in 124 minutes on one thread.
 
-`make crossings` runs each block's shortest bench at the crossings of the ranges from `crossings/jacora_crossings.toml`, outside CI, in about 30 minutes on one core.
+`make crossings` runs each block's shortest bench at the crossings of the ranges from `crossings/jacora_crossings.toml`, outside CI, in about 30 minutes on one core. It was not rerun with the drawn periphery, so `doc/crossings.rst` gives the last landing's figures.
 
-## CPU time at tt
+## CPU time
 
-One thread a run. The figures are wall times of the CI run, with other benches sharing the 8 cores.
+One thread a run. The figures are wall times of the CI run, from each run's deck to its log, with other runs sharing the 8 cores. `.ci/run` starts `signoff/jacora.toml` on 6 cores and runs the other configurations one after another beside it on 2 cores. These took about 14 minutes together, and the macro's configuration about 44 minutes.
 
-| Bench | What | Budget | Time at tt |
-|---|---|---|---|
-| qcrit, qcrit_nq | command, two bisections each | 1 min | 25 s, 22 s |
-| model | command, block simulations, model and transistor bisections of both polarities | 2 min | 70 s (69 to 85 s over the corners) |
-| snm | deck, both transfer curves | 5 s a sample | about 1 s a sample |
-| pattern | deck, 68 cycles, word 15 and column 15 real, controller in front | 12 min | 30.1 min (28.7 to 31.0 over the corners) |
-| power | deck, full array, 12 cycles | 6 min | 7.7 min |
-| leakage | deck, full array, stopped clock, 100 us | 2 min | 31 s (ff 31 s) |
-| read_margin | deck, one column | 1 min | 36 s |
-| sa_offset | deck, one sense amplifier, 102 decisions | | 11 s a sample |
-| bist | command, cocotb in Icarus, March C- fault-free and with each of 1024 faults | 3 min | 12 s, no corner |
-| flow | command, stock OpenROAD flow and OpenSTA at two corners, 2 cores | 10 min | 109 s, no corner |
-| bitcell_write | deck, one extracted cell | | 2 s |
-| array_read | deck, extracted array | | 60 s |
+| Configuration | Bench | What | Runs | Time a run |
+|---|---|---|---|---|
+| jacora | pattern | deck, 68 cycles, word 15 and column 15 real, drawn leaves, controller in front | 5 corners | 30.1 to 31.6 min |
+| jacora | power | deck, full array, 12 cycles | tt | 8.8 min |
+| jacora | sa_offset | deck, two read stacks and the amplifier, 2 timed reads and up to 11 search reads | 30 samples at tt and ff | 28 s (36 s at most), 28.5 min in all |
+| jacora | snm | deck, both transfer curves | 5 corners and 200 samples | about 1 s |
+| jacora | model | command, block simulations, model and transistor bisections of both polarities | 5 corners | 1.1 to 1.6 min |
+| jacora | qcrit, qcrit_nq | command, two bisections each | 5 corners each | 0.4 to 0.5 min |
+| jacora | read_margin | deck, one column | 5 corners | 0.7 to 1.8 min |
+| jacora | leakage | deck, full array, stopped clock, 100 us | tt, ff | 0.5 min |
+| jacora | bist | command, cocotb in Icarus | 1 | 0.2 min |
+| jacora | flow | command, stock OpenROAD flow and OpenSTA, 2 cores | 1 | 1.4 min |
+| jacora | faults | four planted faults, each rebuilt and rerun on its rows | 4 | 8.2 min in all |
+| core | core_read | deck, extracted core, one read | 5 corners | 100 s at most |
+| array | array_read | deck, extracted array | 5 corners | 65 s at most |
+| sense_amp | sa_systematic | deck, one amplifier, 196 decisions, and its fault | 5 corners twice | 42 s at most |
+| bitcell, row_driver, replica_chain, precharge, write_driver | one short deck each | | 5 corners each | 13 s at most |
 
-The pattern and power are over the plan's budget. The controller's 1264 transistors made the pattern about a third slower (22.3 minutes at tt before). The pattern and power transients start from their `.ic` states with `uic`, since the operating point of the whole macro took about 10 minutes. The leakage deck starts the same way and runs 100 us, so that the idle stacks settle before its window (50 to 90 us); at tt it read 45.30 nA, as the operating point did, in seconds instead of 5 to 10 minutes.
+DRC, LVS and extraction take 10 to 40 s a configuration. The pattern and power transients start from their `.ic` states with `uic`, since the operating point of the whole macro took about 10 minutes. The leakage deck starts the same way and runs 100 us, so that the idle stacks settle before its window (50 to 90 us).
 
 ## Layout of the project
 
 | Path | What |
 |---|---|
 | `xschem/` | leaf cells with their symbols, the reason for each size beside the device |
-| `spice/` | the levels above the leaf cells; `gen_netlists.py` types out the array and macro levels |
-| `layout/` | the KLayout script that draws the bitcell and tiles the array, and the plot script |
+| `spice/` | the levels above the leaf cells, typed out by `jacora/netlists.py` from one port list that the stimulus and supply scripts share |
+| `layout/` | the KLayout script that draws every leaf, tiles the array and assembles the core, and the plot script |
 | `rtl/` | jacora_bist, the March C- controller, in SystemVerilog |
 | `benches/` | ngspice decks, and the controller's cocotb tests in `benches/bist/` |
 | `jacora/` | post scripts, the command benches (qcrit, model, bist, flow), the load-cell and gate-level netlist scripts, the pattern sequences, the datasheet's plots and our LU.b and wide-metal script |
 | `tests/` | pytest tests of every measurement, their cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (`jacora.toml`, `bitcell.toml`, `array.toml`), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the macro's, one for each drawn leaf, the array's and the core's), the locked limits and the pending list |
 | `crossings/` | the configuration of the runs at the crossings, outside CI |
 | `longruns/` | the configuration of the March C- run of the whole macro in transistors, outside CI |
-| `doc/` | the datasheet, the model, the design review, the design failures, the crossings, the standby leakage and the plots |
+| `doc/` | the datasheet, the model, the design review, the design failures, the crossings, the standby leakage, the supply current and the plots |
 
 Netlists, GDS, extractions, the load cell, the controller's gate-level netlist and the stimulus files are built into `build/` by `make all` and never committed.
