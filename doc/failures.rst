@@ -627,3 +627,30 @@ Slow decision on the extracted core at ss
 - Fix: the tail is 2.4u/0.5u in two fingers, and SAE to Q at ss is 1.42 ns.
   core_read at ss is 2.38 ns. The systematic offset stays within
   0.06 to 0.50 mV.
+
+Read access over 3 ns at ss with the drawn periphery
+----------------------------------------------------
+
+- Seen: the CI run's pattern gave 3.039 ns from CLK to Q at ss with every
+  leaf extracted, against the 3 ns stretch row, where the schematic
+  periphery had given 2.309 ns.
+- Cause: the sense amplifier, sized for read energy and extracted, carries
+  about 21 fF on each of set_b and reset_b and decides slowly at ss. Its
+  rising Q is the slower edge, 1.42 ns from SAE against 1.21 ns falling
+  (sa_systematic, ss).
+- Fix: not made yet. Doubling the tail took 0.3 ns off, not enough. The
+  levers left are a stronger Q buffer for the rising edge and shorter
+  set_b and reset_b tracks, with the SR latch beside the StrongARM's
+  outputs rather than across the column.
+
+Pattern still over its time
+---------------------------
+
+- Seen: with KLU and a 1 ns maximum step the pattern took 30.1 to 31.6
+  minutes a corner in CI, and CI 45.4 minutes.
+- Cause: the options took a quarter of the time steps off on the schematic
+  periphery, and the extracted periphery, with its parasitic capacitors in
+  every column, took the gain back.
+- Fix: not made yet. The pattern can be split into two decks of 34 cycles,
+  the second starting from the states that ``jacora/sequence.py`` writes as
+  ``.ic`` lines.
