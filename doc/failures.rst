@@ -631,7 +631,7 @@ Slow decision on the extracted core at ss
 Read access over 3 ns at ss with the drawn periphery
 ----------------------------------------------------
 
-- Seen: the CI run's pattern gave 3.039 ns from CLK to Q at ss with every
+- Seen: the CI run's pattern gave 3.039 ns from CLK to Q at ss with every drawn
   leaf extracted, against the 3 ns stretch row, where the schematic
   periphery had given 2.309 ns.
 - Cause: the sense amplifier, sized for read energy and extracted, carries
