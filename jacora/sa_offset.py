@@ -11,7 +11,7 @@ INPUT_LEAD = 50e-12              # input is read this long before SAE rises
 RESOLVED = 0.3                   # of the SAE swing, Q's least distance from mid-rail
 MIN_STEPS = 10
 # At ss the previous decision's kickback shifts the sampled input by up to
-# 0.25 mV of a 0.5 mV step where the decision changes.
+# half a step where the decision changes (0.25 mV of 0.5 mV steps).
 STEP_RATIO = 2.0
 
 

@@ -340,6 +340,15 @@ def q_landing(cell, x, y):
     rect(cell, "Metal4", Q_X - 0.1, y - 0.1, x + 0.15, y + 0.1)
 
 
+def output_bands(cell, band, latch_gate, out, inv):
+    """latch, set_b and reset_b on the first three bands of an SR latch section, over one span."""
+    metal1_to(cell, out.gates[0], out.pad_y, band[0], band[0])
+    track(cell, band[0], [latch_gate, out.gates[0]], bus=BUS["latch"], reach=inv.gates[1])
+    for index, (net, reach) in enumerate((("set_b", inv.gates[1]), ("reset_b", BUS["set_b"]))):
+        metal1_to(cell, inv.gates[index], inv.pad_y, band[index + 1], band[index + 1])
+        track(cell, band[index + 1], [inv.gates[index]], bus=BUS[net], reach=reach)
+
+
 def dummy_tie(cell, row, gate_index, diffusion_index):
     """Joins an end dummy's pad to its outer diffusion, so the dummy is shorted."""
     x_gate, x_diff = row.gates[gate_index], row.diffusions[diffusion_index]
@@ -375,12 +384,7 @@ def sense_amp():
     # four over the same span, and never beside set or reset, whose coupling
     # alone moved the offset by 10 mV.
     band = [nor_p.pad_y + k * TRACK for k in range(6)]
-    metal1_to(cell, out_p.gates[0], out_p.pad_y, band[0], band[0])
-    track(cell, band[0], [nor_p.gates[3], out_p.gates[0]], bus=BUS["latch"], reach=inv_p.gates[1])
-    metal1_to(cell, inv_p.gates[0], inv_p.pad_y, band[1], band[1])
-    track(cell, band[1], [inv_p.gates[0]], bus=BUS["set_b"], reach=inv_p.gates[1])
-    metal1_to(cell, inv_p.gates[1], inv_p.pad_y, band[2], band[2])
-    track(cell, band[2], [inv_p.gates[1]], bus=BUS["reset_b"], reach=BUS["set_b"])
+    output_bands(cell, band, nor_p.gates[3], out_p, inv_p)
     for gate, level in ((0, 3), (2, 4), (1, 5)):
         metal1_to(cell, nor_p.gates[gate], nor_p.pad_y, band[level], band[level])
     track(cell, band[3], [nor_p.gates[0]], bus=BUS["latch_b"])
@@ -472,12 +476,7 @@ def sense_amp():
     band = [nor_n.track(2) + (k + 1) * TRACK for k in range(6)]
     for gate, level in ((2, 0), (3, 3), (1, 4), (0, 5)):
         metal1_to(cell, nor_n.gates[gate], nor_n.pad_y, band[level], band[level])
-    metal1_to(cell, out_n.gates[0], out_n.pad_y, band[0], band[0])
-    track(cell, band[0], [nor_n.gates[2], out_n.gates[0]], bus=BUS["latch"], reach=inv_n.gates[1])
-    metal1_to(cell, inv_n.gates[0], inv_n.pad_y, band[1], band[1])
-    track(cell, band[1], [inv_n.gates[0]], bus=BUS["set_b"], reach=inv_n.gates[1])
-    metal1_to(cell, inv_n.gates[1], inv_n.pad_y, band[2], band[2])
-    track(cell, band[2], [inv_n.gates[1]], bus=BUS["reset_b"], reach=BUS["set_b"])
+    output_bands(cell, band, nor_n.gates[2], out_n, inv_n)
     track(cell, band[3], [nor_n.gates[3]], bus=BUS["latch_b"], reach=BUS["set_b"])
     track(cell, band[4], [nor_n.gates[1]], bus=BUS["set"])
     track(cell, band[5], [nor_n.gates[0]], bus=BUS["reset"])
