@@ -309,21 +309,22 @@ def track(cell, y, pins, bus=None, strap=None, reach=None):
     if bus is not None:
         via_at(cell, "Via2", bus, y)
         xs.append(bus)
+    left = strap is not None and strap[0] == 0.0
     if strap is not None:
         # The via sits 0.205 in from the slice edge, on a pad that widens the
         # strap, so that it keeps 0.22 from its mirror in the next column.
-        centre = STRAP_VIA if strap[0] == 0.0 else WIDTH - STRAP_VIA
+        centre = STRAP_VIA if left else WIDTH - STRAP_VIA
         via_at(cell, "Via1", centre, y)
         pad = STRAP_VIA + 0.15
-        rect(cell, "Metal1", 0.0 if strap[0] == 0.0 else WIDTH - pad, y - 0.145,
-             pad if strap[0] == 0.0 else WIDTH, y + 0.145)
+        pad_x0, pad_x1 = (0.0, pad) if left else (WIDTH - pad, WIDTH)
+        rect(cell, "Metal1", pad_x0, y - 0.145, pad_x1, y + 0.145)
         xs.append(centre)
     x0, x1 = min(xs) - 0.15, max(xs) + 0.15
     if x1 - x0 < 0.75:
         middle = (x0 + x1) / 2
         x0, x1 = middle - 0.375, middle + 0.375
     if strap is not None:
-        x0, x1 = (0.0, x1) if strap[0] == 0.0 else (x0, WIDTH)
+        x0, x1 = (0.0, x1) if left else (x0, WIDTH)
     rect(cell, "Metal2", max(x0, 0.0), y - 0.1, min(x1, WIDTH), y + 0.1)
 
 
