@@ -654,3 +654,16 @@ Pattern still over its time
 - Fix: not made yet. The pattern can be split into two decks of 34 cycles,
   the second starting from the states that ``jacora/sequence.py`` writes as
   ``.ic`` lines.
+
+Offset sample lost to a metastable read
+---------------------------------------
+
+- Seen: ``signoff sim signoff/jacora.toml sa_offset --corner tt`` on the
+  drawn amplifier gave no figure for sample 1. Q was 0.496 V at the end of
+  the search read at 21.9 ps of RWL width, so the deck printed no offset and
+  the row could not be judged.
+- Cause: the bisection closes in on the amplifier's threshold, and a read
+  close enough to it leaves the latch undecided within the 3.4 ns run.
+- Fix: a search read that leaves Q undecided is taken as the threshold, and
+  its split is the sample's offset (1.53 mV for that sample). The widest
+  reads of both rows must still resolve, or the sample fails.
