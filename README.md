@@ -143,7 +143,7 @@ Our own LU.b and wide-metal space scripts (`jacora/rules.py`) find no violation 
 
 ## Open items
 
-Every part of the specification is built. `signoff/pending` holds two rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), and the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row.
+Every part of the specification is built. `signoff/pending` holds three rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), the read access stretch row, missed at ss by 39 ps with the drawn leaves after one attempt (`doc/failures.rst`), and the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row.
 
 The supply current's goal of 150 uA at tt, which gates nothing, is missed after three recorded attempts (`doc/power.rst`). The best figure on the drawn periphery is 197.1 uA, within the 200 uA limit.
 
