@@ -1,156 +1,49 @@
 sa_offset: sense amplifier input offset with the read stacks of two cells on the extracted bitlines
 
-* TIMING
-* One read a run: precharge, one RWL pulse whose width sets the split, then both lines float
-* until SAE rises, so the amplifier decides on a split that no longer moves. A negative width
-* reads row a (RBL falls), a positive one row b (RBLB falls).
-.param width=0 latch_start=0
-.param tprecharge=0.8n trwl=1.0n tsae=1.8n tsae_high=0.8n tedge=50p tstop=3.4n
-.param pulse_width={abs(width) + 1p}
-.param level_a={width < 0 ? vdd : 0}
-.param level_b={width > 0 ? vdd : 0}
-.csparam vdd_level={vdd}
-
-* SUPPLIES
-* The sense amplifier has its own supply so that its read energy is measured alone.
-vdd vdd 0 {vdd}
-vdd_sense vdd_sense 0 {vdd}
-vss vss 0 0
-
-* BUFFERS
-xpre_buffer pre_b pre_b_source vdd vss sg13g2_buf_1
-xsae_buffer sae sae_source vdd vss sg13g2_buf_1
-xrwl_a_buffer rwl_a rwl_a_source vdd vss sg13g2_buf_2
-xrwl_b_buffer rwl_b rwl_b_source vdd vss sg13g2_buf_2
-xcw_sae sae vss cparasitic C=2f
-xcw_pre_b pre_b vss cparasitic C=1f
-
-* ROW LOADS
-* Fifteen more cells on each row line, 2.1 fF each from the extracted cell.
-xcw_rwl_a rwl_a vss cparasitic C=32f
-xcw_rwl_b rwl_b vss cparasitic C=32f
-
-* COLUMN
-* Row a holds a zero, so its stack pulls RBL down; row b holds a one and pulls RBLB down.
-* The idle rows alternate, so both lines carry the same leakage.
-xcell_a wwl rwl_a cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell_b wwl rwl_b cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell2 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell3 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell4 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell5 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell6 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell7 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell8 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell9 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell10 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell11 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell12 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell13 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell14 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-xcell15 wwl vss cd cdb wbl wblb rbl rblb vdd vss jacora_bitcell
-vwwl wwl 0 0
-vcd cd 0 0
-vcdb cdb 0 {vdd}
-vwbl wbl 0 0
-vwblb wblb 0 0
-xprecharge pre_b rbl rblb vdd jacora_precharge
-
-.ic v(xcell_a.q)=0 v(xcell_a.nq)={vdd} v(xcell_a.qc)=0 v(xcell_a.nqc)={vdd}
-.ic v(xcell_b.q)={vdd} v(xcell_b.nq)=0 v(xcell_b.qc)={vdd} v(xcell_b.nqc)=0
-.ic v(xcell2.q)=0 v(xcell2.nq)={vdd} v(xcell2.qc)=0 v(xcell2.nqc)={vdd}
-.ic v(xcell3.q)={vdd} v(xcell3.nq)=0 v(xcell3.qc)={vdd} v(xcell3.nqc)=0
-.ic v(xcell4.q)=0 v(xcell4.nq)={vdd} v(xcell4.qc)=0 v(xcell4.nqc)={vdd}
-.ic v(xcell5.q)={vdd} v(xcell5.nq)=0 v(xcell5.qc)={vdd} v(xcell5.nqc)=0
-.ic v(xcell6.q)=0 v(xcell6.nq)={vdd} v(xcell6.qc)=0 v(xcell6.nqc)={vdd}
-.ic v(xcell7.q)={vdd} v(xcell7.nq)=0 v(xcell7.qc)={vdd} v(xcell7.nqc)=0
-.ic v(xcell8.q)=0 v(xcell8.nq)={vdd} v(xcell8.qc)=0 v(xcell8.nqc)={vdd}
-.ic v(xcell9.q)={vdd} v(xcell9.nq)=0 v(xcell9.qc)={vdd} v(xcell9.nqc)=0
-.ic v(xcell10.q)=0 v(xcell10.nq)={vdd} v(xcell10.qc)=0 v(xcell10.nqc)={vdd}
-.ic v(xcell11.q)={vdd} v(xcell11.nq)=0 v(xcell11.qc)={vdd} v(xcell11.nqc)=0
-.ic v(xcell12.q)=0 v(xcell12.nq)={vdd} v(xcell12.qc)=0 v(xcell12.nqc)={vdd}
-.ic v(xcell13.q)={vdd} v(xcell13.nq)=0 v(xcell13.qc)={vdd} v(xcell13.nqc)=0
-.ic v(xcell14.q)=0 v(xcell14.nq)={vdd} v(xcell14.qc)=0 v(xcell14.nqc)={vdd}
-.ic v(xcell15.q)={vdd} v(xcell15.nq)=0 v(xcell15.qc)={vdd} v(xcell15.nqc)=0
-
-* CONTROL
-vpre pre_b_source 0 pwl(0 0 {tprecharge} 0 {tprecharge + tedge} {vdd})
-vsae sae_source 0 pwl(0 0 {tsae} 0 {tsae + tedge} {vdd} {tsae + tedge + tsae_high} {vdd}
-+ {tsae + 2*tedge + tsae_high} 0)
-vrwl_a rwl_a_source 0 pwl(0 0 {trwl} 0 {trwl + tedge} {level_a} {trwl + tedge + pulse_width} {level_a}
-+ {trwl + 2*tedge + pulse_width} 0)
-vrwl_b rwl_b_source 0 pwl(0 0 {trwl} 0 {trwl + tedge} {level_b} {trwl + tedge + pulse_width} {level_b}
-+ {trwl + 2*tedge + pulse_width} 0)
-
-* DEVICE UNDER TEST
-xdut sae rbl rblb q vdd_sense vss jacora_sense_amp
-xcw_q q vss cparasitic C=2f
-xload q_load q vdd vss sg13g2_inv_1
-
-.ic v(xdut.latch)={latch_start} v(xdut.latch_b)={vdd - latch_start}
+.include sa_column.inc
 
 .options klu
 .tran 5p {tstop} 0 20p
 
 .control
 set num_threads=1
-save v(sae) v(rbl) v(rblb) v(q) i(vdd_sense)
+save v(sae) v(rbl) v(rblb) v(q)
 let vhalf = vdd_level/2
 let lead = 50p
 let widest = 40p
-let steps = 9
-
-* TIMED READS
-* A wide read of each row, each from the opposite output. A run ends after SAE has fallen,
-* so its charge includes the amplifier's reset.
-alterparam width=150p
-alterparam latch_start=0
-reset
-run
-meas tran delay_rise trig v(sae) val=$&vhalf rise=1 targ v(q) val=$&vhalf rise=1
-meas tran charge_rise integ i(vdd_sense) from=0 to=3.4n
-set kept_delay_rise = "$&delay_rise"
-set kept_charge_rise = "$&charge_rise"
-destroy all
-setplot const
-alterparam width=-150p
-alterparam latch_start=$&vdd_level
-reset
-run
-meas tran delay_fall trig v(sae) val=$&vhalf rise=1 targ v(q) val=$&vhalf fall=1
-meas tran charge_fall integ i(vdd_sense) from=0 to=3.4n
-set kept_delay_fall = "$&delay_fall"
-set kept_charge_fall = "$&charge_fall"
-destroy all
-setplot const
-let read_energy_fj = -($kept_charge_rise + $kept_charge_fall)/2*vdd_level*1e15
-let sae_to_q_rise_ns = $kept_delay_rise*1e9
-let sae_to_q_fall_ns = $kept_delay_fall*1e9
-echo "read_energy_fj = $&read_energy_fj"
-echo "sae_to_q_rise_ns = $&sae_to_q_rise_ns"
-echo "sae_to_q_fall_ns = $&sae_to_q_fall_ns"
+let resolution = 2*widest/512
 
 * SEARCH
-* Bisection on the signed RWL width, from Q low. The widest read of each row must decide
-* its own way, or no offset is printed and the run fails.
+* Bisection on the signed RWL width over +-widest, from Q low. Every sample's threshold lies
+* well inside, so the widest reads are made only where the bisection closes on an end, and
+* each must then decide its own way, or no offset is printed and the run fails.
 alterparam latch_start=0
 let low = -widest
 let high = widest
-let count = -2
+let low_read = 0
+let high_read = 0
 let failed = 0
-while count < steps
-  if count = -2
-    let trial = low
+let found = 0
+let reads = 0
+while reads < 12
+  if high - low > 1.5*resolution
+    let trial = (low + high)/2
   else
-    if count = -1
-      let trial = high
+    if low_read = 0
+      let trial = low
     else
-      let trial = (low + high)/2
+      if high_read = 0
+        let trial = high
+      else
+        let found = 1
+        break
+      end
     end
   end
   alterparam width=$&trial
   reset
   run
+  let reads = reads + 1
   meas tran sae_mid when v(sae)=$&vhalf rise=1
   let before = sae_mid - lead
   let bitline_split = v(rbl) - v(rblb)
@@ -164,38 +57,43 @@ while count < steps
   let q_end = $kept_q
   * A search read that leaves Q metastable has met the offset itself.
   if abs(q_end - vhalf) < 0.6*vhalf
-    if count < 0
+    if abs(trial) = widest
       echo "sa_offset: Q is $&q_end V at the end of the widest read at width $&trial, not resolved"
       let failed = 1
-    else
-      echo "sa_offset: Q is $&q_end V at width $&trial, taken as the threshold"
-      let split_low = split
-      let split_high = split
       break
     end
+    echo "sa_offset: Q is $&q_end V at width $&trial, taken as the threshold"
+    let split_low = split
+    let split_high = split
+    let found = 1
+    break
   end
   if q_end > vhalf
-    if count = -2
+    if trial = -widest
       echo "sa_offset: the widest read of RBL low decides 1"
       let failed = 1
+      break
     end
     let high = trial
+    let high_read = 1
     let split_high = split
   else
-    if count = -1
+    if trial = widest
       echo "sa_offset: the widest read of RBLB low decides 0"
       let failed = 1
+      break
     end
     let low = trial
+    let low_read = 1
     let split_low = split
   end
-  let count = count + 1
 end
-if failed = 0
+if found = 1
   let offset_mv = (split_low + split_high)/2*1e3
   let offset_step_mv = (split_high - split_low)*1e3
   echo "offset_mv = $&offset_mv"
   echo "offset_step_mv = $&offset_step_mv"
+  echo "search_reads = $&reads"
 end
 .endc
 .end
