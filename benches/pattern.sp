@@ -121,10 +121,14 @@ xfail3_load fail_addr3_next fail_addr3 vdd 0 sg13g2_inv_1
 
 * The whole macro runs at ngspice's default reltol. At 1e-4 the pattern took
 * 1.8 times the steps, and read access moved by 1 %.
+* vntol is 10 uV, not 1 uV: at ss, 1.08 V and 105 C gear cut its step at an
+* SAE edge until a quiet node held near 0 V failed the 1 uV test on rounding
+* noise, and the run stopped with "timestep too small" (doc/failures.rst).
+* The trapezoidal method left the read's Q edges unresolved (doc/cpu.rst).
 * uic: the operating point of the whole macro took 10 minutes of gmin
 * stepping at ss. The capacitors start uncharged, so the cells settle from
 * their .ic in the first 10 ns, well before any access or window.
-.options reltol=1e-3 klu
+.options reltol=1e-3 vntol=1e-5 klu
 .tran 0.1n {stop_time} 0 1n uic
 .control
 run

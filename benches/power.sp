@@ -89,7 +89,7 @@ xq15_load q15_next q15 vbench 0 sg13g2_inv_2
 * uic: the operating point of the whole macro took 10 minutes of gmin
 * stepping at ss. The capacitors start uncharged, so the cells settle from
 * their .ic in the first 10 ns, well before any access or window.
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .tran 0.1n {stop_time} 0 0.2n uic
 .control
 run
