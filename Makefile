@@ -9,7 +9,7 @@ BUILT_SPICE := build/spice/jacora_bitcell_load.spice build/spice/jacora_bist.spi
                $(foreach sequence,pattern power standby array_read core_read march,build/spice/$(sequence)_stimulus.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists gds test signoff plots figures crossings selftest clean
+.PHONY: all venv netlists gds test signoff plots figures crossings pattern-crossings selftest clean
 
 all: venv netlists $(BUILT_SPICE) gds
 
@@ -117,6 +117,18 @@ crossings: all
 	  done; \
 	done; \
 	exit $$status
+
+# PATTERN AT THE CROSSINGS
+# The whole pattern once at each crossing, outside CI, about 25 minutes a
+# crossing on one core; make -j5 runs them side by side.
+PATTERN_CROSSINGS := ss_hot $(CROSSINGS)
+
+pattern-crossings: $(PATTERN_CROSSINGS:%=build/crossings/pattern.%.log)
+
+build/crossings/pattern.%.log: all
+	@mkdir -p $(@D)
+	signoff sim crossings/jacora_crossings.toml pattern --corner $* --out build/sim/pattern.$* \
+	  > $@.part 2>&1; status=$$?; mv $@.part $@; grep -E "^(pattern|row )" $@; exit $$status
 
 # SELF-TEST IN TRANSISTORS
 # The controller runs March C- on the whole macro at tt, outside CI (about
