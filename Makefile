@@ -37,6 +37,9 @@ build/netlist/%.spice: xschem/%.sch
 
 # LAYOUT
 # The kit's PCells load only under the klayout binary with the kit's path.
+# They write preprocessed modules into the temporary folder under fixed names
+# and delete them after loading, so two builds at once (the planted faults'
+# copies) would race on one file. Each build tree keeps its own.
 DRAWN := jacora_bitcell jacora_array jacora_precharge jacora_write_driver \
          jacora_row_driver jacora_replica_chain jacora_sense_amp \
          jacora_core
@@ -45,8 +48,9 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 gds: $(GDS)
 
 $(GDS) &: layout/jacora_layout.py
-	@mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=build/gds -r $<
+	@mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -rd output=build/gds -r $<
 	@for gds in $(GDS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
 
 # BUILT SPICE

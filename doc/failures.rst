@@ -667,3 +667,64 @@ Offset sample lost to a metastable read
 - Fix: a search read that leaves Q undecided is taken as the threshold, and
   its split is the sample's offset (1.53 mV for that sample). The widest
   reads of both rows must still resolve, or the sample fails.
+
+Pattern stopped at ss, 1.08 V and 105 C
+---------------------------------------
+
+- Seen: the pattern at ss with 1.08 V and 105 C, inside the specification's
+  ranges but at none of the locked corners, stopped at 422.6 ns with
+  "timestep too small" on the node ``test``, during the SAE edge of the read
+  in cycle 20, and gave no figure.
+- Cause: the solver, not the circuit. Up to the stop ``test`` sat at
+  0.37 uV, held by its driver, and SAE rose as in every other read. At that
+  edge gear cut its step, and a quiet node near 0 V then failed the 1 uV
+  voltage test on rounding noise at every smaller step. With abstol
+  relaxed to 100 pA the run stopped at the same time on another quiet node
+  (``xbist.n102``), and without KLU on ``test`` again.
+- Fix: vntol is 10 uV in the pattern deck. The read in cycle 20 resolves
+  and the read access at ff is the same to the last digit on the first
+  420 ns. ``make pattern-crossings`` ran the whole pattern there
+  (``doc/crossings.rst``).
+
+The trapezoidal method misses the pattern's read access
+-------------------------------------------------------
+
+- Seen: the pattern with the trapezoidal method gave read access 3.6 %
+  below gear at ff, 1.9 % below at sf and 5.4 % above at fs, although it
+  was within 0.4 % at tt and ss and took 17 to 25 % fewer iterations.
+- Cause: it crossed Q's edges in a few large steps, so the 50 % point lay
+  on a straight line between distant points. Against reference runs at
+  reltol 1e-4 it was up to 4.1 % early at ff and gear 1.3 % late
+  (``doc/cpu.rst``).
+- Fix: the pattern and the power deck keep gear. A trapezoidal setting
+  that resolves the edges (trtol 2) took more iterations than gear.
+
+Offset search across the runt pulse at ff
+-----------------------------------------
+
+- Seen: in sa_offset at ff five of the 30 samples end their bisection with
+  a step of 2.8 to 5.6 mV between the last two reads, against about
+  0.3 mV for the rest.
+- Cause: a width of zero reads no row, while the smallest nonzero width is
+  a full 100 ps trapezoid of RWL through its 50 ps edges. At ff that pulse
+  already splits the bitlines by about 5.7 mV, so the split jumps from
+  -0.55 mV to about +5.7 mV at zero width, and a threshold inside the jump
+  is read at its middle.
+- Fix: not made. The same stimulus at ss leaves the widest read too small,
+  and the bench's stimulus is reworked with the amplifier's rebuild. The
+  sigma at ff is 5.99 mV with these five samples as they are.
+
+Planted fault's build lost to another build's PCells
+----------------------------------------------------
+
+- Seen: in a clean-clone CI run the fault ``tg_gate_cd_model`` was not
+  judged. Its build stopped in the layout script with
+  ``FileNotFoundError`` on ``rfnmos_code.py`` and then ``'NoneType' object
+  has no attribute 'cell_index'``, and signoff counts a failed build as no
+  catch, so ``signoff/jacora.toml`` ended SIGNOFF FAIL.
+- Cause: the kit's PCell library writes each preprocessed module to the
+  system's temporary folder under a fixed name and deletes it once loaded.
+  The two gate-polarity faults rebuild the GDS in their own copies at the
+  same time, and one build deleted the file that the other was reading.
+- Fix: the GDS rule runs KLayout with ``TMPDIR`` in the build tree, so every
+  copy loads the PCells from its own folder.
