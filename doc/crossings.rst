@@ -131,6 +131,53 @@ Failures met at the crossings
   every row at every crossing. Its lowest ratio was 2.37 at ss_bcs with the
   3.6 um capacitor of that schematic.
 
-The power, leakage and pattern benches were not run at the crossings. The
-pattern takes about 20 minutes a corner, and the supply and leakage rows are
-given at tt and ff alone.
+The power and leakage benches were not run at the crossings, because the
+supply and leakage rows are given at tt and ff alone.
+
+Pattern at the crossings
+------------------------
+
+``make -j5 pattern-crossings`` runs the whole pattern (68 cycles, the
+controller in front, every drawn leaf extracted) once at each crossing
+above and at one more, ss_hot: slow process at 1.08 V and 105 C with wcs
+passives, where the pattern had stopped with "timestep too small"
+(``doc/failures.rst``). It takes about 35 minutes a crossing on one core and
+leaves its logs in ``build/crossings/``. The figures below are from that
+target, run once with the deck's vntol of 10 uV. The short benches above
+were not run at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - ss_hot
+     - ff_low
+     - ss_bcs
+     - ff_wcs
+     - ss_high
+   * - Bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Read access, CLK to Q (ns)
+     - at most 6 (stretch 3)
+     - 3.294
+     - 2.133
+     - 3.024
+     - 1.551
+     - 1.800
+   * - Time steps a cycle
+     -
+     - 127.8
+     - 132.0
+     - 133.1
+     - 141.1
+     - 148.1
+
+Every binding row holds at every crossing. The read access stretch row of
+3 ns is missed at ss_hot and ss_bcs, as it is at the ss corner (3.039 ns).
+At ss_hot the read is 0.26 ns slower than at the ss corner, which is cold.

@@ -289,3 +289,47 @@ names another run.
        CI 45.4 minutes. Splitting the pattern into two decks is the lever
        left. The 64-word configuration belongs to a later stage.
      - The README's CPU table.
+
+Read path and CI budget
+-----------------------
+
+Findings 31 to 38 come from a fourth review, of the landing with the drawn
+periphery and the core, with the read at ss as waveforms and ten cycles of
+the pattern at tt timed with ngspice's own counts. Findings 35 and 37 are
+about CI's time and are covered below. Findings 31 to 34, 36 and 38 belong
+to the rebuilt read path and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - CI on a 2-core machine. CI took about 250 CPU-minutes, and
+       ``.ci/run`` gave ``signoff/jacora.toml`` one core on 3 cores or
+       fewer, so CI could not finish within 120 minutes there.
+     - serious
+     - ``.ci/run`` gives the macro's configuration every core on 3 cores
+       or fewer and runs the others after it. The pattern and the power
+       deck were run with the trapezoidal method beside gear at every
+       corner. It took 17 to 25 % fewer iterations on the pattern, but its
+       read access moved by -3.6 % at ff, -1.9 % at sf and +5.4 % at fs, so
+       every deck keeps gear. The power deck solves with KLU (same figures,
+       14 % less time), and sa_offset reads a sample 9 times instead of 13
+       with the same offsets. CI took 229.2 CPU-minutes, over the 200
+       budget.
+     - The README's CPU table, summed from the CI run's own log;
+       ``doc/cpu.rst`` with both methods' figures and iteration counts side
+       by side; the row ``ci_cpu_budget`` in ``signoff/pending``.
+   * - 37
+     - The first CI budget of 150 CPU-minutes. The named levers reach about
+       205.
+     - serious
+     - A budget of 200, then 180 with a lighter amplifier, with sa_offset's
+       search shortened. Without the trapezoidal method the levers reach
+       229.2.
+     - The README's CPU table; ``doc/cpu.rst``.

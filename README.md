@@ -58,6 +58,7 @@ Every figure below comes from the CI run of this landing (`signoff run` on each 
 | Write complete before WWL falls (our row) | at least 0 ns of slack | 4.762 ns (tt 6.404) | ss | read_margin, every corner, extracted cell and drawn leaves |
 | Rise of the low node after a write (our row) | at most 70 mV | 6.87 mV (tt 3.78) | ff | read_margin, every corner, extracted cell and drawn leaves |
 | Sense amplifier offset sigma, 30 samples, read stacks on the bitlines (our row) | at most 8 mV | 5.99 mV (tt 5.42) | ff | sa_offset, tt and ff, mismatch on the extracted amplifier, two extracted cells' stacks on the bitlines, drawn precharge |
+| Wrong decisions of two wide reads, read stacks on the bitlines, no mismatch (our row) | 0 | 0 at tt and ff | | sa_read, tt and ff, extracted amplifier, two extracted cells' stacks on the bitlines, drawn precharge |
 | Write with the capacitor attached (our row) | at most 6 ns | 4.40 ns | ss | bitcell_write, every corner, extracted cell (signoff/bitcell.toml) |
 | Written difference held after WWL falls (our row) | at least 1 V | 1.079 V | ss | bitcell_write, every corner, extracted cell |
 | RWL to a 100 mV drop on the read bitline, farthest cell (our row) | at most 300 ps | 115.4 ps | ss | array_read, every corner, extracted array (signoff/array.toml) |
@@ -73,7 +74,18 @@ With the drawn leaves the read access at ss is 3.039 ns, 39 ps over the 3 ns str
 
 The StrongARM's kickback pulls the high read bitline down once SAE fires. Its lowest level after SAE is 0.713 V at ss and 0.723 V at ff (0.725 V at tt), from `high_bitline_min_v` of read_margin in the CI run, with the extracted cell and the drawn leaves. The precharge restores it in the next CLK low phase.
 
-The offset bench reads two extracted cells' stacks on bitlines that carry 16 extracted cells and the drawn precharge, and applies the kit's mismatch to the extracted amplifier. Its samples centre on +7.9 mV at tt and +9.5 mV at ff (-2.4 to 23.2 mV over the 30 samples at ff, CI run). The systematic offset of the amplifier alone is within 0.5 mV (sa_systematic), so we put the rest down to the bitcell's unequal RBL and RBLB capacitance (1.30 against 0.83 fF a cell), but that was not measured apart. The split at SAE is at least 200.9 mV.
+The offset bench reads two extracted cells' stacks on bitlines that carry 16 extracted cells and the drawn precharge, and applies the kit's mismatch to the extracted amplifier. Its samples centre on +7.9 mV at tt and +9.5 mV at ff (-2.4 to 23.2 mV over the 30 samples at ff, CI run). Each sample bisects the RWL width in 9 reads (7 where a read is left metastable), and the widest reads of both rows are made only where the bisection closes on an end of its range. The split at SAE is at least 200.9 mV.
+
+`sa_read` reads the same column with no mismatch, once at tt and once at ff. Two wide reads, one each way from the opposite output, give the read energy and the delay from SAE to Q, and a bisection gives the threshold of the real bitlines with no mismatch:
+
+| Figure (sa_read, no mismatch) | tt | ff |
+|---|---|---|
+| Read energy from the amplifier's supply | 267.4 fJ | 349.4 fJ |
+| SAE to Q, rising / falling | 0.878 / 0.775 ns | 0.717 / 0.645 ns |
+| Threshold of the real bitlines (systematic offset) | +5.27 mV | +6.90 mV |
+| Mean of the 30 offset samples (sa_offset) | +7.9 mV | +9.5 mV |
+
+The amplifier alone is within 0.5 mV (sa_systematic), so most of the +5.3 to +6.9 mV comes from the column around it, the bitcell's unequal RBL and RBLB capacitance (1.30 against 0.83 fF a cell) among it. At ff five of the 30 samples end their bisection with a step of 2.8 to 5.6 mV, because the smallest RWL pulse already splits the bitlines by about 5.7 mV there (`doc/failures.rst`).
 
 The power bench gives each block its own supply and prints its share (power, tt, CI run, 256 extracted cells and drawn leaves). `doc/power.rst` gives the three attempts toward the 150 uA goal.
 
@@ -143,7 +155,9 @@ Our own LU.b and wide-metal space scripts (`jacora/rules.py`) find no violation 
 
 ## Open items
 
-Every part of the specification is built. `signoff/pending` holds three rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), the read access stretch row, missed at ss by 39 ps with the drawn leaves after one attempt (`doc/failures.rst`), and the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row.
+Every part of the specification is built. `signoff/pending` holds four rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), the read access stretch row, missed at ss by 39 ps with the drawn leaves after one attempt (`doc/failures.rst`), the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row, and the CI budget of 200 CPU-minutes, missed at 229.2 (`doc/cpu.rst`).
+
+The offset bench's smallest RWL pulse already splits the bitlines by about 5.7 mV at ff, so five of its 30 samples there are read with a step of 2.8 to 5.6 mV, and at ss its widest read is too small. Its stimulus is not mended yet (`doc/failures.rst`).
 
 The supply current's goal of 150 uA at tt, which gates nothing, is missed after three recorded attempts (`doc/power.rst`). The best figure on the drawn periphery is 197.1 uA, within the 200 uA limit.
 
@@ -158,35 +172,52 @@ make signoff     # builds everything and runs signoff run on each configuration 
 make test        # builds everything and runs the tests of the project's own measurements
 ```
 
-The whole of CI took 45.4 minutes (2726 s) on 8 cores on this machine, from a clean clone of this landing with an empty HOME, against an aim of 30 minutes. The pattern is the longest run at 30.1 to 31.6 minutes a corner, against an aim of 20 minutes a run. KLU and a 1 ns maximum step took the pattern from 193.9 to 142.8 time steps a cycle at tt with the schematic periphery, and read access from 1.6345 to 1.6319 ns (0.16 %, two runs of the pattern at tt before the sense amplifier was drawn). The drawn leaves' parasitics then took that gain back. The lever left is to split the pattern into two decks of 34 cycles, the second starting from the `.ic` states that `jacora/sequence.py` can write.
+The whole of CI took 40.3 minutes on 8 cores on this machine, from a clean clone of this landing with an empty HOME, and 229.2 CPU-minutes in all, against a budget of 200. On 2 cores the same sum would take about 115 minutes, against CI's 120. The table under CPU time gives each run. The pattern is the longest run, 28 to 30 minutes a corner, against its bench's limit of 80 minutes. `doc/cpu.rst` gives the solver and bench changes that we tried: the trapezoidal method took 17 to 25 % fewer iterations on the pattern but moved its read access by up to 5.4 % at ff, sf and fs, because it stepped across the Q edges, so every deck keeps gear, and the budget is missed.
 
-`.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib, pytest, klayout and cocotb from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. Every package that the project imports was served by PyPI. ngspice, Icarus Verilog, xschem, KLayout, Magic, netgen, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts ($FLOW_HOME) and signoff come with the machine, and `.ci/run` fails when one is missing.
+`.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib, pytest, klayout and cocotb from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. On 4 cores or more it starts `signoff/jacora.toml` on all cores but two and runs the other configurations one after another beside it on those two. On 3 cores or fewer the macro's configuration gets every core, and the others follow it. It prints the wall and CPU time of the tests and of each configuration. Every package that the project imports was served by PyPI. ngspice, Icarus Verilog, xschem, KLayout, Magic, netgen, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts ($FLOW_HOME) and signoff come with the machine, and `.ci/run` fails when one is missing.
 
 `make selftest` runs the whole March C- in transistors once at tt, outside CI: the synthesised controller with TEST high in front of the macro with all 256 extracted cells (`benches/march.sp`, `longruns/jacora_selftest.toml`). It was not rerun with the drawn periphery. On the last landing, with the schematic periphery, it ended with test_done and test_pass high and fail_addr 0, after 160 operations on the macro pins, 80 of them reads, in 124 minutes on one thread.
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges from `crossings/jacora_crossings.toml`, outside CI, in about 30 minutes on one core. It was not rerun with the drawn periphery, so `doc/crossings.rst` gives the last landing's figures.
 
+`make -j5 pattern-crossings` runs the whole pattern once at five crossings, outside CI, in about 35 minutes on 5 cores: ss at 1.08 V and 105 C, where gear stopped the pattern with "timestep too small" until vntol went to 10 uV (`doc/failures.rst`), and the four crossings above. Every crossing gave 0 bit errors, and read access was 3.294 ns at worst (ss at 1.08 V and 105 C), within the 6 ns row and over the 3 ns stretch row (`doc/crossings.rst`).
+
 ## CPU time
 
-One thread a run. The figures are wall times of the CI run, from each run's deck to its log, with other runs sharing the 8 cores. `.ci/run` starts `signoff/jacora.toml` on 6 cores and runs the other configurations one after another beside it on 2 cores. These took about 14 minutes together, and the macro's configuration about 44 minutes.
+One thread a simulation. The first table is the CPU time that `.ci/run` printed for the tests and for each configuration (user and system time over every process below it) in the CI run of this landing on 8 cores, where `signoff/jacora.toml` ran on 6 cores and the others one after another beside it on 2.
 
-| Configuration | Bench | What | Runs | Time a run |
-|---|---|---|---|---|
-| jacora | pattern | deck, 68 cycles, word 15 and column 15 real, drawn leaves, controller in front | 5 corners | 30.1 to 31.6 min |
-| jacora | power | deck, full array, 12 cycles | tt | 8.8 min |
-| jacora | sa_offset | deck, two read stacks and the amplifier, 2 timed reads and up to 11 search reads | 30 samples at tt and ff | 28 s (36 s at most), 28.5 min in all |
-| jacora | snm | deck, both transfer curves | 5 corners and 200 samples | about 1 s |
-| jacora | model | command, block simulations, model and transistor bisections of both polarities | 5 corners | 1.1 to 1.6 min |
-| jacora | qcrit, qcrit_nq | command, two bisections each | 5 corners each | 0.4 to 0.5 min |
-| jacora | read_margin | deck, one column | 5 corners | 0.7 to 1.8 min |
-| jacora | leakage | deck, full array, stopped clock, 100 us | tt, ff | 0.5 min |
-| jacora | bist | command, cocotb in Icarus | 1 | 0.2 min |
-| jacora | flow | command, stock OpenROAD flow and OpenSTA, 2 cores | 1 | 1.4 min |
-| jacora | faults | four planted faults, each rebuilt and rerun on its rows | 4 | 8.2 min in all |
-| core | core_read | deck, extracted core, one read | 5 corners | 100 s at most |
-| array | array_read | deck, extracted array | 5 corners | 65 s at most |
-| sense_amp | sa_systematic | deck, one amplifier, 196 decisions, and its fault | 5 corners twice | 42 s at most |
-| bitcell, row_driver, replica_chain, precharge, write_driver | one short deck each | | 5 corners each | 13 s at most |
+| Part of CI | CPU-minutes | Wall |
+|---|---|---|
+| `make test`, the build and 332 tests | 1.2 | 1.0 min |
+| `signoff/jacora.toml` | 206.1 | 39.3 min |
+| `signoff/core.toml` | 7.8 | 4.6 min |
+| `signoff/sense_amp.toml` | 5.6 | 3.4 min |
+| `signoff/array.toml` | 5.4 | 3.1 min |
+| `signoff/bitcell.toml`, `precharge.toml`, `replica_chain.toml`, `row_driver.toml`, `write_driver.toml` | 3.1 | 1.6 min |
+| Whole of `.ci/run` | 229.2 | 40.3 min |
+
+On 2 cores the 229.2 CPU-minutes take at least 115 minutes, so CI is then at the edge of its 120 minutes, and the budget of 200 CPU-minutes is missed (`signoff/pending`, `doc/cpu.rst`). The second table splits the runs by bench, from each run folder's first and last file. These are wall times with other runs sharing the cores, so their sum (254 minutes) is above the CPU time.
+
+| Configuration | Bench | What | Runs | Time a run | All runs |
+|---|---|---|---|---|---|
+| jacora | pattern | deck, 68 cycles, word 15 and column 15 real, drawn leaves, controller in front | 5 corners | 28.0 to 29.1 min | 143.0 min |
+| jacora | sa_offset | deck, two read stacks and the amplifier, 9 search reads (7 where one is metastable) | 30 samples at tt and ff | 15 to 29 s | 20.7 min |
+| jacora | power | deck, full array, 12 cycles, KLU | tt | 6.3 min | 6.3 min |
+| jacora | model | command, block simulations, model and transistor bisections of both polarities | 5 corners | 1.1 to 1.7 min | 6.7 min |
+| jacora | read_margin | deck, one column | 5 corners | 0.6 to 1.5 min | 4.5 min |
+| jacora | qcrit, qcrit_nq | command, two bisections each | 5 corners each | 0.4 to 0.5 min | 4.2 min |
+| jacora | snm | deck, both transfer curves | 5 corners and 200 samples | about 1 s | 2.5 min |
+| jacora | flow | command, stock OpenROAD flow and OpenSTA, 2 cores | 1 | 1.4 min | 1.4 min |
+| jacora | leakage | deck, full array, stopped clock, 100 us | tt, ff | 0.5 min | 0.9 min |
+| jacora | sa_read | deck, two wide reads and a bisection, no mismatch | tt, ff | 0.5 min | 0.9 min |
+| jacora | bist | command, cocotb in Icarus | 1 | 0.2 min | 0.2 min |
+| jacora | faults | four planted faults, each rebuilt and rerun on its rows | 4 | | 26.1 min of reruns, 14.7 min of builds |
+| core | core_read | deck, extracted core, one read | 5 corners | 1.3 to 1.5 min | 6.9 min |
+| array | array_read | deck, extracted array | 5 corners | 0.8 to 1.0 min | 4.6 min |
+| sense_amp | sa_systematic | deck, one amplifier, 196 decisions, and its fault | 5 corners twice | 0.5 to 0.7 min | 5.5 min |
+| bitcell, row_driver, replica_chain, precharge, write_driver | one short deck each | | 5 corners each | 19 s at most | 2.7 min |
+
+Every run finishes within half of its bench's time limit: the pattern's limit is 80 minutes, and every other bench has signoff's 30 minutes or the limit in its configuration.
 
 DRC, LVS and extraction take 10 to 40 s a configuration. The pattern and power transients start from their `.ic` states with `uic`, since the operating point of the whole macro took about 10 minutes. The leakage deck starts the same way and runs 100 us, so that the idle stacks settle before its window (50 to 90 us).
 
