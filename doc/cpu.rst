@@ -160,7 +160,7 @@ A trapezoidal setting that resolves the Q edges costs as many iterations as
 gear, so it gives nothing.
 
 Pattern: the abort at ss, 1.08 V and 105 C
------------------------------------------
+------------------------------------------
 
 Gear at reltol 1e-3 stopped at 422.6 ns with "timestep too small" on the
 node ``test`` (``doc/failures.rst``). On the same deck cut at 440 ns:

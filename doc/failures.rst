@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each failure we met while building the macro, with its cause and fix.
 Figures are from schematic runs of ``signoff sim signoff/jacora.toml BENCH
@@ -188,7 +188,7 @@ Longer RWL pull-up cut the read split
 - Cause: RWL rose 55 ps later while the replica chain fired SAE at the same
   time, and the bitlines split at about 1.5 mV/ps.
 - Fix: reverted; the RWL pull-up stays at 2/0.13 um.
-=======
+
 Write ended under an open row
 -----------------------------
 
@@ -436,6 +436,7 @@ Early SAE tap no longer simulated
   as well, and its build remakes the GDS. A patched copy read a split of
   21.9 mV at ff against the 72 mV row (``signoff sim signoff/jacora.toml
   read_margin --corner ff``, extracted chain).
+
 Metal2 pad under its minimum area
 ---------------------------------
 
