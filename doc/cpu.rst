@@ -304,7 +304,9 @@ The CI run
 
 A clean clone of this landing ran ``.ci/run`` on 8 cores in 40.3 minutes
 and 229.2 CPU-minutes, against about 250 before and a budget of 200, so
-the budget is missed. The README gives each configuration's share. With
+the budget is missed. A second run of the same sources took 44.1 minutes
+and 252.3 CPU-minutes with the same figures, so one run's CPU time moves by
+about 10 % with the load on the machine. The README gives each configuration's share. With
 vntol at 10 uV and KLU on the power deck, every figure of the pattern and
 the power deck is the one of the run before, to the digits printed:
 

@@ -320,8 +320,8 @@ to the rebuilt read path and are not built yet.
        read access moved by -3.6 % at ff, -1.9 % at sf and +5.4 % at fs, so
        every deck keeps gear. The power deck solves with KLU (same figures,
        14 % less time), and sa_offset reads a sample 9 times instead of 13
-       with the same offsets. CI took 229.2 CPU-minutes, over the 200
-       budget.
+       with the same offsets. CI took 229.2 and 252.3 CPU-minutes in two
+       runs, over the 200 budget.
      - The README's CPU table, summed from the CI run's own log;
        ``doc/cpu.rst`` with both methods' figures and iteration counts side
        by side; the row ``ci_cpu_budget`` in ``signoff/pending``.
@@ -331,5 +331,5 @@ to the rebuilt read path and are not built yet.
      - serious
      - A budget of 200, then 180 with a lighter amplifier, with sa_offset's
        search shortened. Without the trapezoidal method the levers reach
-       229.2.
+       229.2 to 252.3.
      - The README's CPU table; ``doc/cpu.rst``.

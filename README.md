@@ -155,7 +155,7 @@ Our own LU.b and wide-metal space scripts (`jacora/rules.py`) find no violation 
 
 ## Open items
 
-Every part of the specification is built. `signoff/pending` holds four rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), the read access stretch row, missed at ss by 39 ps with the drawn leaves after one attempt (`doc/failures.rst`), the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row, and the CI budget of 200 CPU-minutes, missed at 229.2 (`doc/cpu.rst`).
+Every part of the specification is built. `signoff/pending` holds four rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), the read access stretch row, missed at ss by 39 ps with the drawn leaves after one attempt (`doc/failures.rst`), the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row, and the CI budget of 200 CPU-minutes, missed at 229.2 and 252.3 in two runs (`doc/cpu.rst`).
 
 The offset bench's smallest RWL pulse already splits the bitlines by about 5.7 mV at ff, so five of its 30 samples there are read with a step of 2.8 to 5.6 mV, and at ss its widest read is too small. Its stimulus is not mended yet (`doc/failures.rst`).
 
@@ -172,7 +172,7 @@ make signoff     # builds everything and runs signoff run on each configuration 
 make test        # builds everything and runs the tests of the project's own measurements
 ```
 
-The whole of CI took 40.3 minutes on 8 cores on this machine, from a clean clone of this landing with an empty HOME, and 229.2 CPU-minutes in all, against a budget of 200. On 2 cores the same sum would take about 115 minutes, against CI's 120. The table under CPU time gives each run. The pattern is the longest run, 28 to 30 minutes a corner, against its bench's limit of 80 minutes. `doc/cpu.rst` gives the solver and bench changes that we tried: the trapezoidal method took 17 to 25 % fewer iterations on the pattern but moved its read access by up to 5.4 % at ff, sf and fs, because it stepped across the Q edges, so every deck keeps gear, and the budget is missed.
+The whole of CI took 40.3 minutes on 8 cores on this machine, from a clean clone of this landing with an empty HOME, and 229.2 CPU-minutes in all, against a budget of 200. On 2 cores the same sum would take about 115 minutes, against CI's 120. A second clean-clone run of the same sources, after the docs were written, took 44.1 minutes and 252.3 CPU-minutes (the macro's configuration 227.3 against 206.1), with the same figures, so the CPU time of one run moves by about 10 % with the machine's load. The table under CPU time gives each run. The pattern is the longest run, 28 to 30 minutes a corner, against its bench's limit of 80 minutes. `doc/cpu.rst` gives the solver and bench changes that we tried: the trapezoidal method took 17 to 25 % fewer iterations on the pattern but moved its read access by up to 5.4 % at ff, sf and fs, because it stepped across the Q edges, so every deck keeps gear, and the budget is missed.
 
 `.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib, pytest, klayout and cocotb from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. On 4 cores or more it starts `signoff/jacora.toml` on all cores but two and runs the other configurations one after another beside it on those two. On 3 cores or fewer the macro's configuration gets every core, and the others follow it. It prints the wall and CPU time of the tests and of each configuration. Every package that the project imports was served by PyPI. ngspice, Icarus Verilog, xschem, KLayout, Magic, netgen, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts ($FLOW_HOME) and signoff come with the machine, and `.ci/run` fails when one is missing.
 
