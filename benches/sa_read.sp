@@ -57,7 +57,7 @@ echo "sae_to_q_fall_ns = $&sae_to_q_fall_ns"
 
 * THRESHOLD
 * Bisection on the signed RWL width over the whole range, from Q low. With no mismatch its
-* split is the systematic offset of the real bitlines, and its width centres sa_offset's search.
+* split is the systematic offset of the real bitlines.
 alterparam latch_start=0
 let low = -widest
 let high = widest

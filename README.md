@@ -78,7 +78,7 @@ The offset bench reads two extracted cells' stacks on bitlines that carry 16 ext
 
 `sa_read` reads the same column with no mismatch, once at tt and once at ff. Two wide reads, one each way from the opposite output, give the read energy and the delay from SAE to Q, and a bisection gives the threshold of the real bitlines with no mismatch:
 
-| Figure (sa_read, no mismatch) | tt | ff |
+| Figure (sa_read, CI run, extracted amplifier and cells, no mismatch) | tt | ff |
 |---|---|---|
 | Read energy from the amplifier's supply | 267.4 fJ | 349.4 fJ |
 | SAE to Q, rising / falling | 0.878 / 0.775 ns | 0.717 / 0.645 ns |
