@@ -5,11 +5,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := jacora_bitcell jacora_row_driver jacora_precharge jacora_write_driver \
           jacora_sense_amp jacora_replica_chain
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BUILT_SPICE := build/spice/jacora_bitcell_load.spice build/spice/jacora_bist.spice \
+BUILT_SPICE := build/spice/jacora_bitcell_load.spice build/spice/jacora_line_loads.spice \
+               build/spice/jacora_bist.spice \
                $(foreach sequence,pattern power standby array_read core_read march,build/spice/$(sequence)_stimulus.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlists gds test signoff plots figures crossings pattern-crossings selftest clean
+.PHONY: all venv netlists gds test signoff plots figures crossings pattern-crossings sa-offset-corners selftest clean
 
 all: venv netlists $(BUILT_SPICE) gds
 
@@ -63,6 +64,16 @@ build/extracted/jacora_bitcell.spice: build/gds/jacora_bitcell.gds build/netlist
 build/spice/jacora_bitcell_load.spice: build/extracted/jacora_bitcell.spice jacora/loadcell.py | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m jacora.loadcell $< $@
+
+# The loads of the read's lines in the one-column bench: the other leaves on
+# SAE, RDEN and PRE_B from their extractions, and the controller's inputs on Q.
+LINE_LEAVES := jacora_sense_amp jacora_row_driver jacora_precharge
+
+build/spice/jacora_line_loads.spice: $(LINE_LEAVES:%=build/gds/%.gds) $(LINE_LEAVES:%=build/netlist/%.spice) \
+                                     build/rtl/jacora_bist.json signoff/core.toml jacora/lineload.py | venv
+	@mkdir -p $(@D)
+	signoff extract signoff/core.toml $(LINE_LEAVES)
+	$(PYTHON) -m jacora.lineload build/extracted build/rtl/jacora_bist.json $@
 
 build/spice/%_stimulus.inc: jacora/sequence.py | venv
 	$(PYTHON) -m jacora.sequence $* $@
@@ -133,6 +144,20 @@ build/crossings/pattern.%.log: all
 	@mkdir -p $(@D)
 	signoff sim crossings/jacora_crossings.toml pattern --corner $* --out build/sim/pattern.$* \
 	  > $@.part 2>&1; status=$$?; mv $@.part $@; grep -E "^(pattern|row )" $@; exit $$status
+
+# OFFSET AT THE OTHER CORNERS
+# The offset bench's 30 samples once at each corner that its row leaves out,
+# outside CI. Each corner runs its samples on SA_OFFSET_CORES cores, so run
+# the corners one after another (no make -j). Logs go to build/sa_offset/.
+SA_OFFSET_CORNERS := ss sf fs
+SA_OFFSET_CORES ?= 3
+
+sa-offset-corners: $(SA_OFFSET_CORNERS:%=build/sa_offset/sa_offset.%.log)
+
+build/sa_offset/sa_offset.%.log: all
+	@mkdir -p $(@D)
+	signoff sim signoff/jacora.toml sa_offset --corner $* --samples 30 -j $(SA_OFFSET_CORES) \
+	  --out build/sim/sa_offset.$* > $@.part 2>&1; status=$$?; mv $@.part $@; grep -E "^(sa_offset|row )" $@; exit $$status
 
 # SELF-TEST IN TRANSISTORS
 # The controller runs March C- on the whole macro at tt, outside CI (about

@@ -3,6 +3,7 @@ read margin of one column through the control and a row driver
 .include ../spice/jacora_decoder.spice
 .include ../spice/jacora_column.spice
 .include ../build/spice/jacora_bitcell_load.spice
+.include ../build/spice/jacora_line_loads.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -33,12 +34,17 @@ xctl clk en we a a a a d0 dx dx dx dx dx dx dx dx dx dx dx dx dx dx dx
 
 * Each row enable also drives 15 more row drivers over the 16 rows (about 100 um),
 * and each column enable 15 more columns over the 16 columns (about 80 um).
+* The read's lines carry the other 15 leaves from their extracted netlists
+* (jacora/lineload.py): RDEN the row drivers', SAE the sense amplifiers' and
+* PRE_B the precharges', each leaf's devices on the line and the rest of its
+* capacitance there. The drawn core's lines are the leaves' own wires abutted.
+* The write's enables keep their estimates.
 xcwren wren 0 cparasitic C=30f
-xcrden rden 0 cparasitic C=30f
+xrdenload rden vdd 0 jacora_rden_load copies=15
 xccden cden 0 cparasitic C=30f
-xcpre pre_b 0 cparasitic C=57f
+xpreload pre_b vdd 0 jacora_pre_b_load copies=15
 xcwden wden 0 cparasitic C=42f
-xcsae sae 0 cparasitic C=72f
+xsaeload sae vdd 0 jacora_sae_load copies=15
 xcdl1 dl1 0 cparasitic C=4f
 xcdl2 dl2 0 cparasitic C=4f
 xcdl3 dl3 0 cparasitic C=4f
@@ -101,18 +107,24 @@ xload13 0 0 0 vdd wbl wblb rbl rblb vdd 0 jacora_bitcell_load
 xload14 0 0 0 vdd wbl wblb rbl rblb vdd 0 jacora_bitcell_load
 xload15 0 0 0 vdd wbl wblb rbl rblb vdd 0 jacora_bitcell_load
 xcol pre_b wden sae dl0 wbl wblb rbl rblb q vdd 0 jacora_column
-xcq q 0 cparasitic C=5f
+
+* Q carries the pattern's load on a Q pin: its next stage, an inv_2 as in
+* benches/pattern.sp, and the self-test controller's gate inputs on it, taken
+* from the synthesised controller. The drawn core adds no wire to Q beyond
+* the sense amplifier's own.
+xqnext q_next q vdd 0 sg13g2_inv_2
+xqload q vdd 0 jacora_q_load
 
 .ic v(xdut.q)=0 v(xdut.nq)={vdd} v(xdut.qc)=0 v(xdut.nqc)={vdd}
 * Q starts low, so that both reads toggle it and are timed.
 .ic v(xcol.xsense.latch)=0 v(xcol.xsense.latch_b)={vdd}
-.save v(rwl) v(cd) v(cdb) v(xctl.start) v(xctl.cd_end) v(clk) v(en) v(we) v(d0) v(sae) v(wwl) v(xdut.q) v(xdut.nq) v(xdut.qc) v(xdut.nqc) v(rbl) v(rblb) v(q) v(vdd)
+.save v(rwl) v(cd) v(cdb) v(xctl.start) v(xctl.sae_tap) v(xctl.cd_end) v(clk) v(en) v(we) v(d0) v(sae) v(wwl) v(xdut.q) v(xdut.nq) v(xdut.qc) v(xdut.nqc) v(rbl) v(rblb) v(q) v(vdd)
 .tran 50p 86n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata read_margin.dat v(rwl) v(cd) v(cdb) v(xctl.start) v(xctl.cd_end) v(clk) v(en) v(we) v(d0) v(sae) v(wwl) v(xdut.q) v(xdut.nq) v(xdut.qc) v(xdut.nqc) v(rbl) v(rblb) v(q) v(vdd)
+wrdata read_margin.dat v(rwl) v(cd) v(cdb) v(xctl.start) v(xctl.sae_tap) v(xctl.cd_end) v(clk) v(en) v(we) v(d0) v(sae) v(wwl) v(xdut.q) v(xdut.nq) v(xdut.qc) v(xdut.nqc) v(rbl) v(rblb) v(q) v(vdd)
 .endc
 .end

@@ -3,7 +3,7 @@ Replica chain delay from START to SAE and CD_END
 vdd vdd 0 {vdd}
 
 * START
-* START comes from a kit inverter in the control and rises with each access.
+* START comes from a kit gate in the control and rises with each access.
 vstart start_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 6n 0 6.1n {vdd})
 xbstart start start_src vdd 0 sg13g2_inv_1
 

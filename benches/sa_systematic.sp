@@ -5,8 +5,9 @@ sa_systematic: sense amplifier input offset from a slow differential ramp throug
 * the SAE-to-Q delay of each polarity. The ramp then rises one vstep a cycle over nsweep decisions
 * and falls back over nsweep more, a half step apart from the rising grid, so neither sweep decides
 * on exactly 0 V and their mean has half a step of resolution.
+* SAE is low for 1.5 ns, well under the macro's 10 ns, so no decision is helped by a longer reset.
 .param tcycle=4n tsae=2.5n tfirst=2n tedge=50p
-.param vsplit=0.05 vstep=1m nsweep=96
+.param vsplit=0.05 vstep=0.5m nsweep=192
 .param vcm={vdd - 0.06}
 .param vrange={nsweep*vstep/2}
 .param tup={tfirst + 2*tcycle}

@@ -417,14 +417,38 @@ Area
      - 104.0 by 72.24 um with the rail straps
      - 7525 um2
      - drawn
+   * - jacora_row_driver
+     - 21.33 by 4.5 um row pitch
+     - 96.0 um2 a row
+     - drawn
+   * - jacora_replica_chain
+     - 11.1 by 4.5 um
+     - 50.0 um2
+     - drawn
+   * - jacora_precharge
+     - 6.4 by 2.2 um column pitch
+     - 14.1 um2
+     - drawn
+   * - jacora_write_driver
+     - 6.4 by 6.5 um
+     - 41.6 um2
+     - drawn
+   * - jacora_sense_amp
+     - 6.4 by 17.69 um
+     - 113.2 um2
+     - drawn
+   * - jacora_core: array, 16 row drivers and 16 column slices
+     - 125.33 by 99.03 um
+     - 12411 um2
+     - drawn
    * - jacora_bist
      - 221 cells
      - 7887 um2 of core
      - placed and routed by the stock flow, ``flow``
 
-The periphery (control, decoder, write drivers, precharge, sense amplifiers
-and replica chain) is not drawn yet, so the area of the whole macro is not
-known.
+The control and the predecode are not drawn yet. They are meant to go in
+the core's empty lower left corner below the row drivers, so the whole
+macro's area is not known.
 
 Plots
 -----

@@ -269,7 +269,9 @@ names another run.
      - RDEN, which only the row drivers use, is an inv_2 after a nand3_1 of
        the access phase, WE_B and SAE_N, so RWL ends once SAE has fired.
        SAE is gated with the read phase and holds until CLK falls, and
-       PRE_B stays on the read phase.
+       PRE_B stays on the read phase. Since the read path's rebuild RDEN
+       is an inv_4 after a nand2_2 of the access phase and an and2 of WE_B
+       and SAE_N.
      - ``pattern`` (read access and bit errors) and ``read_margin`` (split
        and CLK to Q) at every corner, and ``core_read`` on the extracted
        core.
@@ -296,8 +298,8 @@ Read path and CI budget
 Findings 31 to 38 come from a fourth review, of the landing with the drawn
 periphery and the core, with the read at ss as waveforms and ten cycles of
 the pattern at tt timed with ngspice's own counts. Findings 35 and 37 are
-about CI's time and are covered below. Findings 31 to 34, 36 and 38 belong
-to the rebuilt read path and are not built yet.
+about CI's time, and findings 31 to 34, 36 and 38 about the read path, which
+was rebuilt after them.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +310,57 @@ to the rebuilt read path and are not built yet.
      - Severity
      - Fix
      - Covered by
+   * - 31
+     - Read access at ss, 3.039 ns against the 3 ns stretch row, 0.87 ns of
+       it from set_b through the low-trip inverters, the NOR latch and the
+       buffer to Q.
+     - serious
+     - A NAND SR latch beside the StrongARM's outputs and one inverter to
+       Q, and the read enables resized. Read access at ss is 2.374 ns.
+       SAE to Q at ss with a 50 mV input is 1.350 ns against the 0.8 ns
+       goal, which is missed.
+     - ``read_access_fast`` at every corner in the pattern; SAE to Q at ss
+       printed by ``sa_systematic``.
+   * - 32
+     - Supply current at tt, 197.1 uA against 200 uA. The drawn amplifier
+       spent about 265 fJ a read, with about 21 fF on set_b and reset_b.
+     - serious
+     - The latch beside the outputs (set_b and reset_b 10.6 and 10.7 fF,
+       46.0 fF of wiring in all against 86.9 fF). The read energy is
+       185.2 fJ at tt against the 150 fJ goal, and the supply current
+       177.3 uA against the 160 uA goal. The pairs kept their gate area,
+       because 65 % of it gave 8.78 mV of offset sigma at ff on the bench
+       that holds SAE high.
+     - The power bench's breakdown; ``sa_read``'s energy.
+   * - 33
+     - CLK to RWL at ss, 1.04 ns, and sae_tap to SAE 0.49 ns into a light
+       estimate.
+     - moderate
+     - start from clk_b in one nor2_2, RDEN through a nand2_2 and an
+       inv_4, SAE through three inverters of rising size into two inv_16.
+       CLK to RWL at ss is 0.766 ns. The split at SAE is 437.5 mV at ss,
+       so the 120 mV budget does not bind.
+     - read_margin at every corner, which prints ``clk_to_rwl_ns`` and
+       ``sae_tap_to_sae_ns``; the pattern at every corner.
+   * - 34
+     - read_margin's CLK to Q at ss, 2.596 ns against the pattern's
+       3.039 ns, from estimated SAE and Q loads.
+     - moderate
+     - SAE, RDEN and PRE_B carry the other leaves from their extracted
+       netlists and Q the controller's inputs and an inv_2
+       (``jacora/lineload.py``). CLK to Q at ss is 2.319 ns in
+       read_margin against 2.374 ns in the pattern.
+     - read_margin and the pattern at ss in the CI run.
+   * - 36
+     - A NAND latch with set_b on the NMOS next to its output would load
+       set_b by its state, about 8 mV of hysteresis.
+     - serious
+     - set_b and reset_b on the VSS-side NMOS of each NAND's stack, and the
+       set_b PMOS 0.3 um wide, since it turns on in the common-mode dip.
+       The hysteresis is 1.25 mV at sf and 0.24 mV at most elsewhere.
+     - The row ``sa_hysteresis`` (at most 2 mV at every corner);
+       ``sa_offset`` from both states of Q, with each sample's hysteresis
+       printed.
    * - 35
      - CI on a 2-core machine. CI took about 250 CPU-minutes, and
        ``.ci/run`` gave ``signoff/jacora.toml`` one core on 3 cores or
@@ -333,3 +386,11 @@ to the rebuilt read path and are not built yet.
        search shortened. Without the trapezoidal method the levers reach
        229.2 to 252.3.
      - The README's CPU table; ``doc/cpu.rst``.
+   * - 38
+     - The amplifier's first goals of 100 fJ, 150 uA and 0.6 ns.
+     - moderate
+     - Goals of 150 fJ, 160 uA and 0.8 ns, printed and recorded. All three
+       are missed: 185.2 fJ (``sa_read``, tt), 177.3 uA (``power``, tt)
+       and 1.350 ns (``sa_systematic``, ss). The amplifier is 17.69 um tall,
+       within its 18 um goal.
+     - The README's goals with their figures; ``doc/sense_amp.rst``.

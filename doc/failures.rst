@@ -578,7 +578,9 @@ Read enable through a NOR2
   94 mV in read_margin.
 - Cause: the NOR2's series PMOS drove the row drivers' RDEN line slowly.
 - Fix: RDEN is an inv_2 after a nand3_1 of the access phase, WE_B and
-  SAE_N, so the line is driven by an inverter again.
+  SAE_N, so the line is driven by an inverter again. Since the read path's rebuild
+  it is an inv_4 after a nand2_2 of the access phase and an and2 of WE_B and
+  SAE_N.
 
 One name for two helpers in the layout script
 ---------------------------------------------
@@ -711,9 +713,10 @@ Offset search across the runt pulse at ff
   already splits the bitlines by about 5.7 mV, so the split jumps from
   -0.55 mV to about +5.7 mV at zero width, and a threshold inside the jump
   is read at its middle.
-- Fix: not made. The same stimulus at ss leaves the widest read too small,
-  and the bench's stimulus is reworked with the amplifier's rebuild. The
-  sigma at ff is 5.99 mV with these five samples as they are.
+- Fix: the search now steps the amplitude of a fixed 150 ps RWL pulse, fed
+  through a kit resistor, from 0 V on either row, so the split passes
+  through zero with no step at every corner. The same change mends ss,
+  where the widest 40 ps read left -0.46 mV at every trial.
 
 Planted fault's build lost to another build's PCells
 ----------------------------------------------------
@@ -729,3 +732,145 @@ Planted fault's build lost to another build's PCells
   same time, and one build deleted the file that the other was reading.
 - Fix: the GDS rule runs KLayout with ``TMPDIR`` in the build tree, so every
   copy loads the PCells from its own folder.
+
+SAE pulse that ended slow decisions
+-----------------------------------
+
+- Seen: with the amplitude stimulus and Q starting low, splits of up to
+  34 mV at ss did not flip Q in the offset bench. From Q low and from Q high
+  the thresholds at tt lay at +4.63 and -8.98 mV, a dead band of 13.6 mV
+  (17.2 mV at ff).
+- Cause: the bench's SAE pulse was 0.8 ns long and fell before a decision
+  near the threshold reached the latch. Searching from Q low alone read the
+  upper edge of the dead band, so the systematic offset read +5.27 mV at tt
+  and +6.90 mV at ff instead of about -2.3 and -2.6 mV.
+- Fix: the search reads hold SAE high to the end of the run, as the macro
+  does, and search from both prior states of Q.
+
+Load cells on the offset bench's bitlines
+-----------------------------------------
+
+- Seen: fourteen load cells in place of the idle extracted cells, half of
+  them with RBL and RBLB swapped so that both lines leak alike, moved the
+  nominal threshold at tt from -2.28 to +1.66 mV.
+- Cause: the swap moves 0.3 fF from RBL to RBLB, and the amplifier's
+  kickback turns line imbalance into about 6.5 mV a femtofarad. The load
+  cell's capacitors also follow the cap corner while the extracted cell's do
+  not, and its leakage is 19 % low at ff.
+- Fix: the idle cells stay extracted.
+
+Time step of the offset search
+------------------------------
+
+- Seen: a 20 ps maximum step moved one threshold by about 0.45 mV, against
+  runs at 5, 10, 50 and 100 ps that agree within 0.15 mV.
+- Fix: the offset decks use 50 ps.
+
+read_margin's light SAE estimate
+--------------------------------
+
+- Seen: CLK to Q 2.596 ns at ss in read_margin against the pattern's
+  3.039 ns.
+- Cause: 72 fF stood in for fifteen amplifiers, which carry about 15 fF
+  each at idle and more once their tails conduct. SAE's edge grew to about
+  1 ns, and SAE to set_b from 0.43 to 0.60 ns.
+- Fix: SAE, RDEN and PRE_B carry loads built from the extracted leaves, and
+  Q the controller's inputs and an inv_2 (``jacora/lineload.py``). With the
+  old control, read_margin then came within 3 % of the pattern at every
+  corner. Against fifteen whole extracted amplifiers the loads read CLK to
+  Q 1.2 % early at ss, because they leave out the tails and mid nodes that
+  fall as the amplifiers fire.
+
+Enable drivers that did not help
+--------------------------------
+
+- An inv_4 for RDEN after the nand3_1 made RDEN later (0.775 against
+  0.744 ns at ss), because the nand3_1 cannot drive it. A nand2_2 from
+  start, with we_b and sae_n joined before it in an and2, brought RWL
+  117 ps earlier.
+- Two nand3_1 in parallel for RDEN delayed SAE through their doubled load on
+  sae_n (CLK to Q 3.014 ns at ss). Not taken.
+- SAE straight from the nand2_1 into an inv_16 took 0.776 ns from sae_tap.
+  Three inverters of rising size took 0.538 ns.
+- A nand2_2 on the replica tap was no faster, because the chain's small
+  output inverter then slowed under the larger gate. The tap's gate stays
+  minimum size.
+
+Replica tap against the bitline split
+-------------------------------------
+
+- Seen: for 120 mV at SAE, sae_tap to SAE needs at least 0.28 ns at ss but
+  only 0.03 to 0.17 ns at the other corners, and the split at SAE is now
+  476 mV at ss.
+- Cause: the inverter chain does not track the read stack's current.
+- Fix: not made. The split could buy an earlier tap only at ss, and the
+  replica bitline of the 64-word macro replaces the chain's tap.
+
+NAND latch PMOS on set_b
+------------------------
+
+- Seen: with the set_b PMOS of the NAND latch at 0.8 um, the ramp bench gave
+  1.5 to 3.5 mV of hysteresis over 30 samples at ff, and with heavier latch
+  nodes the decisions near the threshold alternated at ss.
+- Cause: both StrongARM outputs dip to 0.55 V at ss and 0.65 V at ff before
+  they part. The PMOS turns on in that dip, and its gate charge then depends
+  on whether latch is high or low.
+- Fix: the PMOS is 0.3 um. The drawn amplifier's hysteresis is 1.25 mV at
+  sf and 0.24 mV at most elsewhere (sa_systematic, extracted).
+
+Smaller pairs against the held-SAE offset bench
+-----------------------------------------------
+
+- Seen: the three pairs at about 65 % of the old area gave 7.14 mV at ff
+  on the old offset bench, but 8.78 mV on the bench with SAE held high
+  (work copies, schematic, 30 samples), against 8 mV.
+- Cause: the old bench's dead band had made every amplifier look better.
+  Sigma of 30 samples also moves by about 13 % from one draw of the kit's
+  mismatch to another, and the draw changes with the netlist's order. The
+  old amplifier gave 5.77 mV in one draw and 8.11 mV in another.
+- Fix: the pairs keep about the old gate area (input 3.6, NMOS latch 3.06,
+  PMOS latch 1.56 um2 a device) with longer gates in the new drawing. The
+  read energy falls through the shorter wiring and the latch instead.
+
+Mid node crossing beside the latch pair's pads
+----------------------------------------------
+
+- Seen: sa_systematic at tt on the first clean drawing gave 1.76 mV.
+- Cause: mid_set's crossing track sat next to the NMOS latch pair's set_b
+  and reset_b pads, and mid_reset's next to the input pads, so mid_set was
+  0.25 fF heavier. The mid nodes move the offset about 7 mV a femtofarad
+  and set_b about 23 mV.
+- Fix: in each input row the drains' taps take the lower track and the mid
+  crossing the middle one, so both crossings have the same neighbours.
+
+Drawn amplifier unresolved at ss
+--------------------------------
+
+- Seen: with SAE high for 1.5 ns, sa_systematic at ss gave no figure, as Q
+  was 0.791 V at the sample. SAE to Q was 1.36 ns against 0.87 ns on the
+  schematic.
+- Cause: set_b carried 14.6 fF, 7.8 fF of it to reset_b, from long Metal3
+  buses 0.25 to 0.31 um apart. Thick Metal3 couples about 0.23 fF a micron
+  at minimum space.
+- Fix: the SAE buses moved to the column edges and the set_b and reset_b
+  buses apart, which took set_b to 10.4 fF. The bench's SAE stays high for
+  2.5 ns, and its low phase of 1.5 ns still resets the amplifier.
+
+Strap via at the column edge
+----------------------------
+
+- Seen: DRC of the core gave seven M1.b errors between mirrored columns.
+- Cause: the VSS strap's via pad started 0.06 um in from the slice edge.
+- Fix: the pad runs to the edge and merges with its mirror.
+
+Substrate ties beside the mirrored slice
+----------------------------------------
+
+- Seen: with the longer input and latch gates, DRC of the core gave Act.b
+  and then pSD.b at all fifteen column boundaries, at the amplifier's VSS
+  rail.
+- Cause: the tail row moved, and the substrate tie beside it came to 0.1 um
+  from the slice edge, 0.2 um from its mirror's Activ, and its pSD to
+  0.01 um.
+- Fix: a tie keeps 0.11 um from the edge, and its pSD runs to the edge and
+  merges with the mirror's.

@@ -110,3 +110,47 @@ the drawn periphery is 197.1 uA, within the 200 uA limit. The levers left
 are a latch whose set_b and reset_b do not cross the column (the SR latch
 beside the StrongARM's outputs instead of under them) and a smaller SAE
 load with a tail at a shorter length, which the offset does not depend on.
+
+The rebuilt read path
+---------------------
+
+The read path's rebuild took the first lever: the StrongARM now drives a
+NAND latch drawn beside it, and set_b and reset_b carry 10.6 and 10.7 fF
+each. Its own goal was 160 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before (uA)
+     - Rebuilt read path (uA)
+   * - Sense amplifiers
+     - 83.9
+     - 57.3
+   * - Control
+     - 45.6
+     - 51.7
+   * - Write drivers
+     - 24.7
+     - 23.8
+   * - Array
+     - 18.5
+     - 18.5
+   * - Precharge
+     - 14.4
+     - 15.9
+   * - Decoder and row drivers
+     - 10.0
+     - 10.0
+   * - Total
+     - 197.1
+     - 177.3
+
+The amplifier reads 185.2 fJ at tt against 272.2 fJ before (``sa_read``,
+extracted). Its pairs kept their gate area for the offset row, so most of
+its energy is now gate charge (``doc/sense_amp.rst``). The control rose by
+6.1 uA with the SAE driver that now ends in two inv_16, which charges the
+SAE line of the 16 amplifiers, 15.2 fF each at idle (``jacora/lineload.py``),
+on every read. The 160 uA goal
+is missed, and so is the 150 uA goal. The figures come from ``signoff sim
+signoff/jacora.toml power --corner tt`` on this landing's sources.

@@ -9,6 +9,9 @@ from jacora.waveform import crossings
 COLUMNS = ["time", "v(clk)", "v(en)", "v(we)", "v(d0)", "v(sae)", "v(wwl)",
            "v(xdut.q)", "v(xdut.nq)", "v(xdut.qc)", "v(xdut.nqc)",
            "v(rbl)", "v(rblb)", "v(q)", "v(vdd)"]
+# The read enables' timing, printed where the data has them (the bench saves
+# them; the test cases without them still give every other figure).
+CHAIN = ["v(rwl)", "v(xctl.sae_tap)"]
 DATA_FILE = "read_margin.dat"
 SAMPLE_BEFORE_EDGE = 1e-9
 COMPLETE_FRACTION = 0.9
@@ -20,7 +23,20 @@ def load(path):
         raise ValueError(f"{path}: {columns[0].size} rows")
     if np.any(np.diff(columns[0]) <= 0):
         raise ValueError(f"{path}: time does not increase")
-    return dict(zip(COLUMNS, columns))
+    data = dict(zip(COLUMNS, columns))
+    header = [word.lower() for word in open(path).readline().split()]
+    present = [name for name in CHAIN if name in header]
+    if present:
+        data.update(zip(present, spice.read_table(path, present)))
+    return data
+
+
+def first_rise(data, name, start, stop, half):
+    if name not in data:
+        return None
+    edges = crossings(data["time"], data[name], half, rising=True)
+    edges = edges[(edges > start) & (edges < stop)]
+    return float(edges[0]) if edges.size else None
 
 
 def value_at(data, name, when):
@@ -112,7 +128,12 @@ def analyse(data):
             output = value_at(data, "v(q)", stop - SAMPLE_BEFORE_EDGE)
             valid = abs(output - half) > 0.3 * vdd
             access = access_time(data, start, stop, stored, half)
-            reads.append((start, stored, split, valid and (output > half) == stored, access, high_low))
+            rwl = first_rise(data, "v(rwl)", start, stop, half)
+            tap = first_rise(data, "v(xctl.sae_tap)", start, stop, half)
+            chain = {"clk_to_rwl_ns": None if rwl is None else rwl - start,
+                     "clk_to_sae_ns": sae_rise[0] - start,
+                     "sae_tap_to_sae_ns": None if tap is None else sae_rise[0] - tap}
+            reads.append((start, stored, split, valid and (output > half) == stored, access, high_low, chain))
 
     for bit in (False, True):
         if not any(entry[1] == bit for entry in writes):
@@ -127,7 +148,7 @@ def report(writes, reads):
         print(f"write {int(bit)} at {start * 1e9:.2f} ns: complete at "
               f"{(done - start) * 1e9:.3f} ns, WWL falls at {(wwl_fall - start) * 1e9:.3f} ns, "
               f"low node rises {rise * 1e3:.1f} mV after")
-    for start, bit, split, correct, access, _ in reads:
+    for start, bit, split, correct, access, _, _ in reads:
         timing = "not timed" if access is None else f"CLK to Q {access * 1e9:.3f} ns"
         print(f"read {int(bit)} at {start * 1e9:.2f} ns: split {split * 1e3:.1f} mV, "
               f"{timing}, {'correct' if correct else 'wrong'}")
@@ -143,6 +164,11 @@ def report(writes, reads):
         "clk_to_q_ns": max(timed) * 1e9,
         "high_bitline_min_v": min(entry[5] for entry in reads),
     }
+    # the read enables, the slowest read's
+    for name in reads[0][6]:
+        values = [entry[6][name] for entry in reads]
+        if all(value is not None for value in values):
+            figures[name] = max(values) * 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return figures

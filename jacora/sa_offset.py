@@ -115,6 +115,7 @@ def offset_figures(vectors):
         "offset_up_mv": 1e3 * found["up"],
         "offset_down_mv": 1e3 * found["down"],
         "hysteresis_mv": 1e3 * (found["up"] - found["down"]),
+        "hysteresis_magnitude_mv": 1e3 * abs(found["up"] - found["down"]),
     }
 
 

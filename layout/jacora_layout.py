@@ -218,30 +218,49 @@ def bitcell():
 
 
 # SENSE AMPLIFIER
-# Rows of fingers from the VDD rail (y = 0) up to the VSS rail: the SR latch
-# and buffer PMOS, the reset PMOS, the PMOS latch pair, the logic NMOS, the
-# NMOS latch pair, then the input pair around the tail. Every net that leaves
-# its row climbs on a Metal3 bus; Metal2 tracks join the pins of a row to it.
-INPUT_FINGER = 1.25              # MIN1 and MIN2, 4 fingers each over two rows
-INPUT_LENGTH = 0.5
-TAIL_FINGER = 1.2
-LATCH_N_FINGER = 2.25            # MNL1 and MNL2
-LATCH_N_LENGTH = 0.4
-LATCH_P_FINGER = 1.25            # MPL1 and MPL2
-LATCH_P_LENGTH = 0.4
-PITCH_GAP = 0.38                 # gate to gate across a contacted diffusion
-END_GAP = 0.34                   # Activ edge to the first gate
-TRACK = 0.41
+# A StrongARM with its NAND latch and Q driver in a band between its PMOS and
+# NMOS latch pairs, where set_b and reset_b are made. The cell is drawn
+# mirror-symmetric about the centre line, with set_b, mid_set, RBL and latch
+# on one side opposite reset_b, mid_reset, RBLB and latch_b on the other.
+# From the VDD rail up: the reset devices, the PMOS latch pair, the band, the
+# NMOS latch pair, the input pair and the tail under the VSS rail.
 
-# Mirrored pairs of nets sit on buses mirrored about the centre, so set_b
-# and reset_b, and mid_set and mid_reset, see the same neighbours. The
-# shield on VSS mirrors q_b.
-BUS = {"latch": 0.85, "set_b": 1.35, "set": 1.8, "mid_set": 2.25, "shield": 2.7, "SAE": 3.2,
-       "q_b": 3.65, "mid_reset": 4.15, "reset": 4.6, "reset_b": 5.05, "latch_b": 5.55,
-       "RBLB": 0.85, "RBL": WIDTH - 0.85}
-Q_LANDING = 4.6
-Q_X = 3.2
-VSS_STRAP = (0.0, 0.2)             # merged with its mirror, a wide line needing 0.22 space
+# DEVICE SIZES
+# Each matched pair has four fingers a device, two in each of two rows.
+INPUT_WIDTH = 6.0                # MIN1, MIN2
+INPUT_LENGTH = 0.6
+LATCH_N_WIDTH = 6.0              # MNL1, MNL2
+LATCH_N_LENGTH = 0.51
+LATCH_P_WIDTH = 3.0              # MPL1, MPL2
+LATCH_P_LENGTH = 0.52
+TAIL_WIDTH = 2.4                 # MTAIL, six fingers
+TAIL_LENGTH = 0.5
+TAIL_FINGERS = 6
+RESET_WIDTH = 0.5                # MRS1, MRS2, MRM1, MRM2, MEQ
+NAND_P_WIDTH = 0.3               # MPS, MPSF, MPR, MPRF
+NAND_N_WIDTH = 1.0               # MNSF, MNS, MNRF, MNR
+DRIVER_P_WIDTH = 1.2             # MPO, two fingers
+DRIVER_N_WIDTH = 0.6             # MNO, two fingers
+LOGIC_LENGTH = 0.13
+
+PITCH_GAP = 0.38                 # gate to gate across a contacted diffusion
+TRACK = 0.41
+ROW_SPACE = 0.54                 # Activ to Activ across two gate ends
+
+# Left-half buses on Metal3. Each has a mirror image on the right that carries
+# the partner net, so set_b runs at 2.825 on the left and at 6.4 - 2.08 on the
+# right, and reset_b the other way round. Neighbouring buses of these nets are
+# kept apart, because thick Metal3 couples about 0.23 fF/um at minimum space.
+PARTNER = {"set_b": "reset_b", "reset_b": "set_b", "mid_set": "mid_reset", "mid_reset": "mid_set",
+           "RBL": "RBLB", "RBLB": "RBL"}
+MID = {"set_b": "mid_set", "reset_b": "mid_reset", "RBL": "mid_set", "RBLB": "mid_reset"}
+SPREAD = 0.12                    # widens the centre diffusions, to part set_b's and reset_b's buses
+SET_B_X = round((CENTRE - LOGIC_LENGTH / 2 - 0.19 - SPREAD) * 200) / 200
+LEFT_BUS = {"set_b": SET_B_X, "reset_b": 2.08, "mid_set": 1.26, "mid_reset": 1.67}
+SAE_BUS = 0.31                   # on the column's edge, merged with its mirror
+RBLB_X = 0.85
+BRANCH_X = 2.49                  # RBL on the left and RBLB on the right at the input rows
+VSS_STRAP = 0.2                  # merged with its mirror, a wide line
 STRAP_VIA = 0.205
 VDD_STRAP = (WIDTH - 0.27, WIDTH)
 
@@ -250,367 +269,463 @@ def rounded(value):
     return round(value * 200) / 200
 
 
+def mirror(x):
+    return rounded(WIDTH - x)
+
+
 def rect(cell, name, x0, y0, x1, y1):
     box(cell, name, rounded(min(x0, x1)), rounded(min(y0, y1)), rounded(max(x0, x1)), rounded(max(y0, y1)))
 
 
-class Fingers:
-    """One Activ island: contacted diffusions between gate fingers, pads on one side."""
+def pair_pitch(length):
+    """Pitch of a matched pair's fingers, wide enough for Metal1 columns to pass between the pads."""
+    return max(length, 0.4) + PITCH_GAP
 
-    def __init__(self, cell, x0, y0, width, length, diffusions, gates, pmos=False, pads="top"):
-        self.y0, self.y1, self.length = y0, y0 + width, length
-        count = len(gates)
-        self.gates = [rounded(x0 + END_GAP + k * (length + PITCH_GAP) + length / 2) for k in range(count)]
-        self.diffusions = [rounded(x0 + 0.15)] + [rounded(g + length / 2 + 0.19) for g in self.gates]
-        self.nets = dict(diffusions=diffusions, gates=gates)
-        x1 = x0 + 2 * END_GAP + count * length + (count - 1) * PITCH_GAP
-        rect(cell, "Activ", x0, y0, x1, self.y1)
-        if pmos:
-            rect(cell, "pSD", x0 - 0.18, y0 - 0.3, x1 + 0.18, self.y1 + 0.3)
+
+def pad_gap(pitch):
+    """Activ to gate contact. Pads may sit beside the contact columns where 0.18 um is left between them."""
+    return 0.22 if pitch >= pair_pitch(0.0) - 1e-6 else 0.41
+
+
+def pads_below(pitch):
+    """Activ above a row's gate ends to a row whose pads point down at them."""
+    return 0.36 + pad_gap(pitch) + 0.15
+
+
+def bus_x(net, side):
+    return LEFT_BUS[net] if side == "left" else mirror(LEFT_BUS[PARTNER[net]])
+
+
+class Fingers:
+    """One Activ island of gate fingers between contacted diffusions, its gate pads on one side or none."""
+
+    def __init__(self, cell, x0, y0, width, length, diffusions, gates, pads="top", pitch=None,
+                 tracks=1):
+        assert len(diffusions) == len(gates) + 1
+        assert width >= 0.3, "a finger narrower than 0.3 um takes no contact"
+        pitch = pitch or length + PITCH_GAP
+        pitches = pitch if isinstance(pitch, list) else [pitch] * len(gates)
+        self.x0, self.y0, self.y1, self.length = x0, y0, y0 + width, length
+        self.diffusions = [rounded(x0 + 0.15 + sum(pitches[:k])) for k in range(len(diffusions))]
+        self.gates = [rounded((left + right) / 2) for left, right in zip(self.diffusions, self.diffusions[1:])]
+        self.x1 = rounded(self.diffusions[-1] + 0.15)
+        rect(cell, "Activ", x0, y0, self.x1, self.y1)
 
         contacts = max(1, int((width - 0.14 + 0.18) / 0.34 + 1e-6))
         span = contacts * 0.16 + (contacts - 1) * 0.18
         for x in self.diffusions:
             for k in range(contacts):
-                y = y0 + (width - span) / 2 + 0.08 + k * 0.34
+                y = rounded(y0 + (width - span) / 2 + 0.08 + k * 0.34)
                 rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
             rect(cell, "Metal1", x - 0.105, y0, x + 0.105, self.y1)
 
+        self.pad_y = None
+        if pads is not None:
+            # pads on top clear the row's own Metal2 tracks
+            gap = pad_gap(min(pitches))
+            top = max(self.y1 + gap, self.track(tracks - 1) + TRACK)
+            self.pad_y = rounded(top if pads == "top" else y0 - gap)
         pad = max(0.3, length)
-        self.pad_y = rounded(self.y1 + 0.41 if pads == "top" else y0 - 0.41)
         for x in self.gates:
+            low, high = y0 - 0.18, self.y1 + 0.18
             if pads == "top":
-                rect(cell, "GatPoly", x - length / 2, y0 - 0.18, x + length / 2, self.pad_y + 0.15)
-            else:
-                rect(cell, "GatPoly", x - length / 2, self.pad_y - 0.15, x + length / 2, self.y1 + 0.18)
-            rect(cell, "GatPoly", x - pad / 2, self.pad_y - 0.15, x + pad / 2, self.pad_y + 0.15)
-            rect(cell, "Cont", x - 0.08, self.pad_y - 0.08, x + 0.08, self.pad_y + 0.08)
-            rect(cell, "Metal1", x - 0.105, self.pad_y - 0.225, x + 0.105, self.pad_y + 0.225)
+                high = self.pad_y + 0.15
+            elif pads == "bottom":
+                low = self.pad_y - 0.15
+            rect(cell, "GatPoly", x - length / 2, low, x + length / 2, high)
+            if pads is not None:
+                rect(cell, "GatPoly", x - pad / 2, self.pad_y - 0.15, x + pad / 2, self.pad_y + 0.15)
+                rect(cell, "Cont", x - 0.08, self.pad_y - 0.08, x + 0.08, self.pad_y + 0.08)
+                rect(cell, "Metal1", x - 0.105, self.pad_y - 0.225, x + 0.105, self.pad_y + 0.225)
 
     def track(self, index):
         return rounded(self.y0 + 0.195 + index * TRACK)
+
+    def next_row(self):
+        """Activ of the next row up, whose gates end below it."""
+        if self.pad_y is not None and self.pad_y > self.y1:
+            return rounded(self.pad_y + 0.51)
+        return rounded(self.y1 + ROW_SPACE)
 
 
 def via_at(cell, name, x, y):
     rect(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def metal1_to(cell, x, y_from, y_to, via_y=None):
-    """Column or pad carried on Metal1 to another height, ending past a via."""
-    end = 0.145 if via_y is not None else 0.0
-    rect(cell, "Metal1", x - 0.105, y_from, x + 0.105, y_to + end)
+def column(cell, x, y0, y1):
+    rect(cell, "Metal1", x - 0.105, y0, x + 0.105, y1)
 
 
-def track(cell, y, pins, bus=None, strap=None, reach=None):
-    """Metal2 from each pin (a Via1) to a bus (a Via2) or a strap on Metal1 (a Via1)."""
-    xs = list(pins) + ([reach] if reach is not None else [])
-    for x in pins:
+def contact_column(cell, x, y0, y1):
+    count = max(1, int((y1 - y0 - 0.14 + 0.18) / 0.34 + 1e-6))
+    first = (y0 + y1) / 2 - (count - 1) * 0.17
+    for index in range(count):
+        y = rounded(first + index * 0.34)
+        rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    column(cell, x, y0, y1)
+
+
+def run(cell, y, via1=(), via2=(), reach=()):
+    """Metal2 at y over its vias and out to reach, at least 0.75 um long."""
+    for x in via1:
         via_at(cell, "Via1", x, y)
-    if bus is not None:
-        via_at(cell, "Via2", bus, y)
-        xs.append(bus)
-    left = strap is not None and strap[0] == 0.0
-    if strap is not None:
-        # The via sits 0.205 in from the slice edge, on a pad that widens the
-        # strap, so that it keeps 0.22 from its mirror in the next column.
-        centre = STRAP_VIA if left else WIDTH - STRAP_VIA
-        via_at(cell, "Via1", centre, y)
-        pad = STRAP_VIA + 0.15
-        pad_x0, pad_x1 = (0.0, pad) if left else (WIDTH - pad, WIDTH)
-        rect(cell, "Metal1", pad_x0, y - 0.145, pad_x1, y + 0.145)
-        xs.append(centre)
+    for x in via2:
+        via_at(cell, "Via2", x, y)
+    xs = list(via1) + list(via2) + list(reach)
     x0, x1 = min(xs) - 0.15, max(xs) + 0.15
     if x1 - x0 < 0.75:
         middle = (x0 + x1) / 2
         x0, x1 = middle - 0.375, middle + 0.375
-    if strap is not None:
-        x0, x1 = (0.0, x1) if left else (x0, WIDTH)
-    rect(cell, "Metal2", max(x0, 0.0), y - 0.1, min(x1, WIDTH), y + 0.1)
+    rect(cell, "Metal2", x0, y - 0.1, x1, y + 0.1)
 
 
-def bus(cell, net, y0, y1):
-    x = BUS[net]
-    rect(cell, "Metal3", x - 0.1, y0 - 0.15, x + 0.1, y1 + 0.15)
-
-
-def q_landing(cell, x, y):
-    """Q from a Metal2 track up to the Q line on Metal4."""
+def stack(cell, x, y, up=True):
+    """Via1 and Via2 on one spot, on a Metal2 landing that runs up or down from it."""
+    via_at(cell, "Via1", x, y)
     via_at(cell, "Via2", x, y)
-    rect(cell, "Metal3", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-    via_at(cell, "Via3", x, y)
-    rect(cell, "Metal4", Q_X - 0.1, y - 0.1, x + 0.15, y + 0.1)
+    low, high = (y - 0.145, y + 0.355) if up else (y - 0.355, y + 0.145)
+    rect(cell, "Metal2", x - 0.145, low, x + 0.145, high)
 
 
-def output_bands(cell, band, latch_gate, out, inv):
-    """latch, set_b and reset_b on the first three bands of an SR latch section, over one span."""
-    metal1_to(cell, out.gates[0], out.pad_y, band[0], band[0])
-    track(cell, band[0], [latch_gate, out.gates[0]], bus=BUS["latch"], reach=inv.gates[1])
-    for index, (net, reach) in enumerate((("set_b", inv.gates[1]), ("reset_b", BUS["set_b"]))):
-        metal1_to(cell, inv.gates[index], inv.pad_y, band[index + 1], band[index + 1])
-        track(cell, band[index + 1], [inv.gates[index]], bus=BUS[net], reach=reach)
+def gate_pad(cell, x, y):
+    rect(cell, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-def dummy_tie(cell, row, gate_index, diffusion_index):
-    """Joins an end dummy's pad to its outer diffusion, so the dummy is shorted."""
-    x_gate, x_diff = row.gates[gate_index], row.diffusions[diffusion_index]
-    y = row.pad_y
-    low = row.y1 if y > row.y1 else y
-    high = y if y > row.y1 else row.y0
-    rect(cell, "Metal1", x_diff - 0.105, low, x_diff + 0.105, high)
-    rect(cell, "Metal1", min(x_gate, x_diff) - 0.105, y - 0.225, max(x_gate, x_diff) + 0.105, y + 0.225)
+def dummy_tie(cell, row, gate_index, diffusion_index, inner_index=None):
+    """Joins an end dummy's pad to its outer diffusion, and to the inner one where no track does."""
+    x_gate, y = row.gates[gate_index], row.pad_y
+    ends = [row.diffusions[diffusion_index]]
+    if inner_index is not None:
+        ends.append(row.diffusions[inner_index])
+    low, high = (row.y1, y) if y > row.y1 else (y, row.y0)
+    for x in ends:
+        column(cell, x, low, high)
+    xs = ends + [x_gate]
+    rect(cell, "Metal1", min(xs) - 0.105, y - 0.225, max(xs) + 0.105, y + 0.225)
 
 
 def sense_amp():
     cell = layout.create_cell("jacora_sense_amp")
+    spans = {}
 
-    # VDD RAIL, STRAP AND WELL TIE
+    def need(net, side, y):
+        low, high = spans.get((net, side), (y, y))
+        spans[(net, side)] = (min(low, y), max(high, y))
+
+    def tap(y, via1, net, side):
+        x = bus_x(net, side)
+        run(cell, y, via1, [x])
+        need(net, side, y)
+
+    # VDD RAIL AND WELL TIES
     rect(cell, "Metal1", 0.0, -0.12, WIDTH, 0.12)
-    rect(cell, "Activ", 2.8, -0.15, 3.6, 0.15)
-    for x in (2.95, 3.45):
-        contact(cell, x, 0.0)
-
-    # SR LATCH AND BUFFER, PMOS
-    nor_p = Fingers(cell, 0.7, 0.6, 2.0, 0.13, ["latch", "stack_set", "VDD", "stack_reset", "latch_b"],
-                    ["latch_b", "reset", "set", "latch"], pmos=True)
-    out_p = Fingers(cell, 3.4, 0.6, 1.6, 0.13, ["q_b", "VDD"], ["latch"], pmos=True)
-    inv_p = Fingers(cell, 4.5, 0.6, 1.0, 0.13, ["set", "VDD", "reset"], ["set_b", "reset_b"], pmos=True)
-    for x in (nor_p.diffusions[2], out_p.diffusions[1], inv_p.diffusions[1]):
-        rect(cell, "Metal1", x - 0.105, 0.0, x + 0.105, 0.6)
-    track(cell, nor_p.track(0), [nor_p.diffusions[0]], bus=BUS["latch"])
-    track(cell, nor_p.track(4), [nor_p.diffusions[4]], bus=BUS["latch_b"])
-    track(cell, nor_p.track(1), [out_p.diffusions[0]], bus=BUS["q_b"])
-    track(cell, nor_p.track(0), [inv_p.diffusions[0]], bus=BUS["set"])
-    track(cell, nor_p.track(1), [inv_p.diffusions[2]], bus=BUS["reset"])
-    # set_b and reset_b run side by side between the static latch lines, all
-    # four over the same span, and never beside set or reset, whose coupling
-    # alone moved the offset by 10 mV.
-    band = [nor_p.pad_y + k * TRACK for k in range(6)]
-    output_bands(cell, band, nor_p.gates[3], out_p, inv_p)
-    for gate, level in ((0, 3), (2, 4), (1, 5)):
-        metal1_to(cell, nor_p.gates[gate], nor_p.pad_y, band[level], band[level])
-    track(cell, band[3], [nor_p.gates[0]], bus=BUS["latch_b"])
-    track(cell, band[4], [nor_p.gates[2]], bus=BUS["set"])
-    track(cell, band[5], [nor_p.gates[1]], bus=BUS["reset"])
-    p_band = band
-
-    buffer_p = Fingers(cell, 3.4, 5.31, 1.0, 0.13, ["Q", "VDD", "Q"], ["q_b", "q_b"], pmos=True)
-    # VDD straps here and at the reset devices reach back over set_b's bus, to
-    # match their crossings of reset_b's
-    track(cell, buffer_p.track(0), [buffer_p.diffusions[1]], strap=VDD_STRAP, reach=BUS["set_b"])
-    track(cell, buffer_p.track(1), [buffer_p.diffusions[0], buffer_p.diffusions[2]])
-    q_landing(cell, BUS["mid_reset"], buffer_p.track(1))
-    track(cell, buffer_p.pad_y, buffer_p.gates, bus=BUS["q_b"])
+    for x0 in (0.4, mirror(1.2)):
+        rect(cell, "Activ", x0, -0.15, x0 + 0.8, 0.15)
+        for x in (x0 + 0.15, x0 + 0.65):
+            contact(cell, x, 0.0)
 
     # RESET DEVICES
-    reset = Fingers(cell, 3.2 - (2 * END_GAP + 5 * 0.13 + 4 * PITCH_GAP) / 2, 7.81, 0.5, 0.13,
-                    ["mid_set", "VDD", "set_b", "reset_b", "VDD", "mid_reset"], ["SAE"] * 5,
-                    pmos=True, pads="bottom")
-    above = [reset.y1 + 0.3 + k * TRACK for k in range(3)]
-    track(cell, reset.track(0), [reset.diffusions[1], reset.diffusions[4]], strap=VDD_STRAP,
-          reach=BUS["set_b"])
-    for index, y in ((0, above[0]), (5, above[0]), (2, above[1]), (3, above[2])):
-        metal1_to(cell, reset.diffusions[index], reset.y1, y, y)
-    track(cell, above[0], [reset.diffusions[0]], bus=BUS["mid_set"])
-    track(cell, above[0], [reset.diffusions[5]], bus=BUS["mid_reset"])
-    track(cell, above[1], [reset.diffusions[2]], bus=BUS["set_b"])
-    track(cell, above[2], [reset.diffusions[3]], bus=BUS["reset_b"])
-    track(cell, reset.pad_y, reset.gates, bus=BUS["SAE"])
+    # MRM1, MRS1, MEQ, MRS2 and MRM2 share one row. Their gates meet in a poly
+    # bar under the row, contacted beside it onto SAE's line across the column.
+    pitches = [LOGIC_LENGTH + PITCH_GAP] * 5
+    pitches[2] += 2 * SPREAD
+    reset = Fingers(cell, CENTRE - 0.15 - sum(pitches) / 2, 0.75, RESET_WIDTH, LOGIC_LENGTH,
+                    ["mid_set", "VDD", "set_b", "reset_b", "VDD", "mid_reset"], ["SAE"] * 5, pads=None, pitch=pitches)
+    sae_y = rounded(reset.y0 - 0.3)
+    contact_x = rounded(reset.x0 - 0.3)
+    rect(cell, "GatPoly", contact_x - 0.15, sae_y - 0.15, mirror(contact_x) + 0.15, sae_y + 0.15)
+    for x in (contact_x, mirror(contact_x)):
+        gate_pad(cell, x, sae_y)
+        rect(cell, "Metal1", x - 0.15, sae_y - 0.15, x + 0.15, sae_y + 0.15)
+        via_at(cell, "Via1", x, sae_y)
+    rect(cell, "Metal2", 0.0, sae_y - 0.1, WIDTH, sae_y + 0.1)
+    for x in (STRAP_VIA, mirror(STRAP_VIA)):
+        via_at(cell, "Via2", x, sae_y)
+    for index in (1, 4):
+        column(cell, reset.diffusions[index], 0.0, reset.y0)
+    y = reset.track(0)
+    tap(y, [reset.diffusions[0]], "mid_set", "left")
+    tap(y, [reset.diffusions[5]], "mid_reset", "right")
+    stack(cell, reset.diffusions[2], y)
+    stack(cell, reset.diffusions[3], y)
+    need("set_b", "left", y)
+    need("reset_b", "right", y)
 
     # PMOS LATCH PAIR
-    # Two rows, MPL1 left and MPL2 right in the lower one and the other way
-    # round in the upper one, so the pair shares one centroid.
-    span = 2 * END_GAP + 6 * LATCH_P_LENGTH + 5 * PITCH_GAP
-    x0 = CENTRE - span / 2
-    lower = Fingers(cell, x0, 9.81, LATCH_P_FINGER, LATCH_P_LENGTH,
-                    ["VDD", "VDD", "set_b", "VDD", "reset_b", "VDD", "VDD"],
-                    ["VDD", "reset_b", "reset_b", "set_b", "set_b", "VDD"], pmos=True)
-    upper_y = lower.pad_y + 0.41 + 0.56
-    upper = Fingers(cell, x0, upper_y, LATCH_P_FINGER, LATCH_P_LENGTH,
-                    ["VDD", "VDD", "reset_b", "VDD", "set_b", "VDD", "VDD"],
-                    ["VDD", "set_b", "set_b", "reset_b", "reset_b", "VDD"], pmos=True)
-    for index in (0, 1, 3, 5, 6):
-        x = lower.diffusions[index]
-        rect(cell, "Metal1", x - 0.08, lower.y1, x + 0.08, upper.y0)
-    for row in (lower, upper):
+    # MPL1 left in the lower row and right in the upper one. The pads point
+    # down, so the sources climb straight through both rows to a VDD strip.
+    pitch = pair_pitch(LATCH_P_LENGTH)
+    span = 0.3 + 6 * pitch
+    y0 = rounded(reset.y1 + pads_below(pitch))
+    latch_p = []
+    for near, far in (("set_b", "reset_b"), ("reset_b", "set_b")):
+        row = Fingers(cell, CENTRE - span / 2, y0, LATCH_P_WIDTH / 4, LATCH_P_LENGTH,
+                      ["VDD", "VDD", near, "VDD", far, "VDD", "VDD"], ["VDD", far, far, near, near, "VDD"],
+                      pads="bottom", pitch=pitch)
         dummy_tie(cell, row, 0, 0)
         dummy_tie(cell, row, 5, 6)
-    track(cell, lower.track(0), [lower.diffusions[k] for k in (0, 1, 3, 5, 6)], strap=VDD_STRAP)
-    track(cell, lower.track(1), [lower.diffusions[2]], bus=BUS["set_b"])
-    track(cell, lower.track(1), [lower.diffusions[4]], bus=BUS["reset_b"])
-    track(cell, lower.pad_y, [lower.gates[3], lower.gates[4]], bus=BUS["set_b"])
-    crossing = lower.pad_y + TRACK
-    for index in (1, 2):
-        metal1_to(cell, lower.gates[index], lower.pad_y, crossing, crossing)
+        tap(row.track(0), [row.diffusions[2]], near, "left")
+        tap(row.track(0), [row.diffusions[4]], far, "right")
+        tap(row.pad_y, row.gates[1:3], far, "left")
+        tap(row.pad_y, row.gates[3:5], near, "right")
+        latch_p.append(row)
+        y0 = rounded(row.y1 + pads_below(pitch))
+    lower, upper = latch_p
+    sources = (0, 1, 3, 5, 6)
+    for index in sources:
+        column(cell, lower.diffusions[index], lower.y1, upper.y0)
 
-    # set_b's pads carry stubs as tall as reset_b's climbs, for equal
-    # coupling to the VDD links between the rows
-    for index in (3, 4):
-        metal1_to(cell, lower.gates[index], lower.pad_y, crossing, crossing)
-    track(cell, crossing, [lower.gates[1], lower.gates[2]], bus=BUS["reset_b"])
-    track(cell, upper.track(0), [upper.diffusions[2]], bus=BUS["reset_b"])
-    track(cell, upper.track(1), [upper.diffusions[4]], bus=BUS["set_b"])
-    track(cell, upper.pad_y, [upper.gates[1], upper.gates[2]], bus=BUS["set_b"])
-    track(cell, upper.pad_y, [upper.gates[3], upper.gates[4]], bus=BUS["reset_b"])
+    # BAND
+    # The NAND latch and the Q driver, PMOS below and NMOS above with shared
+    # gates, contacted in the gap between them. Beside the centre VDD and VSS
+    # are MPS over MNS on set_b, then latch, then MPSF over MNSF on latch_b,
+    # and the driver's finger at the edge. The wider diffusion of the PMOS row
+    # stops 0.07 um short of the narrower gate.
+    band_y0 = rounded(upper.y1 + ROW_SPACE)
+    strip = (rounded(upper.y1 + 0.18), rounded(upper.y1 + 0.36))
+    rect(cell, "Metal1", 0.0, strip[0], WIDTH, strip[1])
+    for index in sources:
+        column(cell, upper.diffusions[index], upper.y1, strip[1])
+    edge = upper.diffusions[-1] + 0.105
+    if VDD_STRAP[0] - edge < 0.22:                                  # long gates crowd the strap, so join it
+        rect(cell, "Metal1", edge, lower.pad_y - 0.225, VDD_STRAP[0], strip[1])
 
-    well_top = rounded(upper.y1 + 0.32)
-    rect(cell, "NWell", 0.0, -0.45, WIDTH, well_top)
-    rect(cell, "Metal1", VDD_STRAP[0], 0.0, VDD_STRAP[1], well_top)
+    side = LOGIC_LENGTH / 2 + 0.19                                   # contact column to gate centre
+    split = 0.39                                                     # latch column to gate, so it clears both pads
+    set_gate = SET_B_X
+    latch_p_x = rounded(set_gate - split)
+    feedback = rounded(latch_p_x - split)
+    latch_n_x = rounded(feedback - side)
+    vss_x = rounded(latch_n_x - 0.3 - 0.21)                         # across the gap between NMOS islands
+    driver = rounded(vss_x - side)
+    q_x = rounded(driver - side)
+    wide = DRIVER_P_WIDTH / 2
+    p_top = rounded(band_y0 + max(wide, NAND_P_WIDTH))
+    narrow_x = rounded(feedback - LOGIC_LENGTH / 2 - 0.07)
+    rect(cell, "Activ", q_x - 0.15, p_top - wide, narrow_x, p_top)
+    rect(cell, "Activ", mirror(narrow_x), p_top - wide, mirror(q_x - 0.15), p_top)
+    rect(cell, "Activ", narrow_x, p_top - NAND_P_WIDTH, mirror(narrow_x), p_top)
+    for x in (q_x, vss_x, mirror(q_x), mirror(vss_x)):
+        contact_column(cell, x, p_top - wide, p_top)
+    for x in (latch_p_x, CENTRE, mirror(latch_p_x)):
+        contact_column(cell, x, p_top - NAND_P_WIDTH, p_top)
+    for x in (vss_x, CENTRE, mirror(vss_x)):
+        column(cell, x, strip[0], p_top)
 
-    # SR LATCH AND BUFFER, NMOS
-    # The VSS sources reach the strap on a Metal1 strip under the row.
-    strip = max(upper.pad_y + 0.225 + 0.2, well_top + 0.1)
-    y0 = max(well_top + 0.32, strip + 0.2 + 0.25)
-    nor_n = Fingers(cell, 0.7, y0, 0.8, 0.13, ["latch", "VSS", "latch_b", "VSS", "latch"],
-                    ["reset", "set", "latch", "latch_b"])
-    out_n = Fingers(cell, 3.4, y0, 0.8, 0.13, ["q_b", "VSS"], ["latch"])
-    inv_n = Fingers(cell, 4.5, y0, 1.5, 0.13, ["set", "VSS", "reset"], ["set_b", "reset_b"])
-    rect(cell, "Metal1", VSS_STRAP[0], strip, inv_n.diffusions[1] + 0.105, strip + 0.2)
-    for x in (nor_n.diffusions[1], nor_n.diffusions[3], out_n.diffusions[1], inv_n.diffusions[1]):
-        rect(cell, "Metal1", x - 0.105, strip, x + 0.105, nor_n.y0)
-    track(cell, nor_n.track(0), [nor_n.diffusions[0], nor_n.diffusions[4]], bus=BUS["latch"])
-    track(cell, nor_n.track(0), [out_n.diffusions[0]], bus=BUS["q_b"], reach=4.0)
-    track(cell, nor_n.track(0), [inv_n.diffusions[2]], bus=BUS["reset"])
-    track(cell, nor_n.track(1), [nor_n.diffusions[2]], bus=BUS["latch_b"])
-    track(cell, nor_n.track(2), [inv_n.diffusions[0]], bus=BUS["set"])
+    gap_y = rounded(p_top + 0.405)
+    n_y0 = rounded(p_top + 0.81)
+    n_driver = DRIVER_N_WIDTH / 2
+    n_top = rounded(n_y0 + max(NAND_N_WIDTH, n_driver))
+    rect(cell, "Activ", latch_n_x - 0.15, n_y0, mirror(latch_n_x - 0.15), n_y0 + NAND_N_WIDTH)
+    for x0 in (q_x - 0.15, mirror(vss_x + 0.15)):
+        rect(cell, "Activ", x0, n_y0, x0 + vss_x - q_x + 0.3, n_y0 + n_driver)
+    for x in (q_x, vss_x, mirror(q_x), mirror(vss_x)):
+        contact_column(cell, x, n_y0, n_y0 + n_driver)
+        column(cell, x, n_y0, n_y0 + 0.45)
+    for x in (latch_n_x, CENTRE, mirror(latch_n_x)):
+        contact_column(cell, x, n_y0, n_y0 + NAND_N_WIDTH)
+    vss_strip = (rounded(n_top + 0.18), rounded(n_top + 0.36))
+    rect(cell, "Metal1", 0.0, vss_strip[0], WIDTH, vss_strip[1])
+    for x in (vss_x, CENTRE, mirror(vss_x)):
+        column(cell, x, n_y0, vss_strip[1])
 
-    # The pads climb past set's track over the narrow islands.
-    band = [nor_n.track(2) + (k + 1) * TRACK for k in range(6)]
-    for gate, level in ((2, 0), (3, 3), (1, 4), (0, 5)):
-        metal1_to(cell, nor_n.gates[gate], nor_n.pad_y, band[level], band[level])
-    output_bands(cell, band, nor_n.gates[2], out_n, inv_n)
-    track(cell, band[3], [nor_n.gates[3]], bus=BUS["latch_b"], reach=BUS["set_b"])
-    track(cell, band[4], [nor_n.gates[1]], bus=BUS["set"])
-    track(cell, band[5], [nor_n.gates[0]], bus=BUS["reset"])
+    for x, low, high in ((driver, p_top - wide, n_y0 + n_driver), (feedback, p_top - NAND_P_WIDTH, n_top),
+                         (set_gate, p_top - NAND_P_WIDTH, n_top)):
+        for gate in (x, mirror(x)):
+            rect(cell, "GatPoly", gate - LOGIC_LENGTH / 2, low - 0.18, gate + LOGIC_LENGTH / 2, high + 0.18)
+            gate_pad(cell, gate, gap_y)
+            rect(cell, "Metal1", gate - 0.105, gap_y - 0.225, gate + 0.105, gap_y + 0.225)
+    rect(cell, "NWell", 0.0, -0.45, WIDTH, p_top + 0.31)
+    rect(cell, "pSD", 0.0, reset.y0 - 0.3, WIDTH, p_top + 0.3)
 
-    buffer_n = Fingers(cell, 3.4, band[5] + 0.5, 1.0, 0.13, ["VSS", "Q"], ["q_b"])
-    track(cell, buffer_n.track(0), [buffer_n.diffusions[0]], bus=BUS["shield"], strap=VSS_STRAP)
-    track(cell, buffer_n.track(1), [buffer_n.diffusions[1]], reach=Q_LANDING)
-    q_landing(cell, Q_LANDING, buffer_n.track(1))
-    track(cell, buffer_n.pad_y, buffer_n.gates, bus=BUS["q_b"])
-    rect(cell, "Metal4", Q_X - 0.1, 0.0, Q_X + 0.1, buffer_n.track(1) + 0.1)
+    # set_b and reset_b land straight on their buses
+    stack(cell, set_gate, gap_y, up=False)
+    stack(cell, mirror(set_gate), gap_y, up=False)
+    need("set_b", "left", gap_y)
+    need("reset_b", "right", gap_y)
+
+    # latch reaches up over stack_set to MNSF's drain, and latch_b likewise
+    hop_y = rounded(n_y0 + 0.4)
+    for x_p, x_n in ((latch_p_x, latch_n_x), (mirror(latch_p_x), mirror(latch_n_x))):
+        column(cell, x_p, p_top - NAND_P_WIDTH, hop_y + 0.105)
+        rect(cell, "Metal1", min(x_p, x_n) - 0.105, hop_y - 0.105, max(x_p, x_n) + 0.105, hop_y + 0.105)
+
+    # latch crosses to MPRF and MNRF on the lower track. latch_b crosses to
+    # MPSF, MNSF and the driver on the upper one and on the gap's track.
+    low_track, high_track = rounded(n_y0 + 0.195), rounded(n_y0 + 0.605)
+    via_at(cell, "Via1", latch_n_x, low_track)
+    via_at(cell, "Via1", mirror(feedback), gap_y)
+    rect(cell, "Metal2", latch_n_x - 0.15, low_track - 0.1, mirror(feedback) + 0.1, low_track + 0.1)
+    rect(cell, "Metal2", mirror(feedback) - 0.1, gap_y - 0.145, mirror(feedback) + 0.1, low_track + 0.1)
+    drop = rounded(vss_x)
+    rise = rounded(mirror(vss_x) - 0.25)
+    via_at(cell, "Via1", mirror(latch_n_x), high_track)
+    rect(cell, "Metal2", drop - 0.1, high_track - 0.1, rise + 0.1, high_track + 0.1)
+    rect(cell, "Metal2", drop - 0.1, gap_y - 0.1, drop + 0.1, high_track + 0.1)
+    rect(cell, "Metal2", rise - 0.1, gap_y - 0.1, rise + 0.1, high_track + 0.1)
+    run(cell, gap_y, [driver, feedback], [], [drop])
+    run(cell, gap_y, [mirror(driver)], [], [rise])
+
+    # Q from both driver fingers up to Metal4, across and down the centre
+    q_low, q_high = rounded(p_top - wide / 2), rounded(n_y0 + n_driver / 2)
+    for x in (q_x, mirror(q_x)):
+        stack(cell, x, q_low, up=False)
+        stack(cell, x, q_high)
+        rect(cell, "Metal3", x - 0.1, q_low - 0.145, x + 0.1, q_high + 0.145)
+        via_at(cell, "Via3", x, q_low)
+    rect(cell, "Metal4", q_x - 0.145, q_low - 0.1, mirror(q_x) + 0.145, q_low + 0.1)
+    rect(cell, "Metal4", CENTRE - 0.1, 0.0, CENTRE + 0.1, q_low + 0.1)
+
+    # VSS STRAP
+    # Metal2 from the band's VSS strip to the tail, so that the latch rows may
+    # come within 0.35 um of the column's edge.
+    strap_low = rounded(n_top + 0.2)
+    via_at(cell, "Via1", STRAP_VIA, strap_low)
+    rect(cell, "Metal1", 0.0, strap_low - 0.145, STRAP_VIA + 0.145, strap_low + 0.145)
+    rect(cell, "Metal2", 0.0, strap_low - 0.145, STRAP_VIA + 0.145, strap_low + 0.145)
 
     # NMOS LATCH PAIR
-    # MNL1 left and MNL2 right in the lower row, swapped in the upper one. Each
-    # half is its own island with a dummy at the outer end, shorted to the source.
-    half = 2 * END_GAP + 3 * LATCH_N_LENGTH + 2 * PITCH_GAP
-    left_x, right_x = 0.41, WIDTH - 0.41 - half
-    y0 = buffer_n.pad_y + 0.62
-    lower_left = Fingers(cell, left_x, y0, LATCH_N_FINGER, LATCH_N_LENGTH,
-                         ["mid_set", "mid_set", "set_b", "mid_set"], ["mid_set", "reset_b", "reset_b"])
-    lower_right = Fingers(cell, right_x, y0, LATCH_N_FINGER, LATCH_N_LENGTH,
-                          ["mid_reset", "reset_b", "mid_reset", "mid_reset"], ["set_b", "set_b", "mid_reset"])
-    dummy_tie(cell, lower_left, 0, 0)
-    dummy_tie(cell, lower_right, 2, 3)
-    track(cell, lower_left.track(0), [lower_left.diffusions[k] for k in (0, 1, 3)], bus=BUS["mid_set"])
-    track(cell, lower_left.track(0), [lower_right.diffusions[k] for k in (0, 2, 3)], bus=BUS["mid_reset"])
-    track(cell, lower_left.track(1), [lower_left.diffusions[2]], bus=BUS["set_b"])
-    track(cell, lower_left.track(1), [lower_right.diffusions[1]], bus=BUS["reset_b"])
-    track(cell, lower_left.pad_y, lower_right.gates[:2], bus=BUS["set_b"])
-    crossing = lower_left.pad_y + TRACK
-    for x in lower_left.gates[1:] + lower_right.gates[:2]:
-        metal1_to(cell, x, lower_left.pad_y, crossing, crossing)
-    track(cell, crossing, lower_left.gates[1:], bus=BUS["reset_b"])
+    # MNL1 left in the lower row and right in the upper one. Each half is its
+    # own island with a dummy at the outer end, tied to the half's source.
+    pitch = pair_pitch(LATCH_N_LENGTH)
+    island = 0.3 + 3 * pitch
+    left_x, right_x = rounded(CENTRE - 0.105 - island), rounded(CENTRE + 0.105)
+    assert left_x >= 0.105, "the NMOS latch pair's gates are too long for the column"
+    y0 = rounded(n_top + ROW_SPACE)
+    for near, far in (("set_b", "reset_b"), ("reset_b", "set_b")):
+        source, other = MID[near], MID[far]
+        left = Fingers(cell, left_x, y0, LATCH_N_WIDTH / 4, LATCH_N_LENGTH,
+                       [source, source, near, source], [source, far, far], pitch=pitch, tracks=3)
+        right = Fingers(cell, right_x, y0, LATCH_N_WIDTH / 4, LATCH_N_LENGTH,
+                        [other, far, other, other], [near, near, other], pitch=pitch, tracks=3)
+        dummy_tie(cell, left, 0, 0, 1)
+        dummy_tie(cell, right, 2, 3, 2)
+        tap(left.track(0), [left.diffusions[-3], left.diffusions[-1]], source, "left")
+        tap(left.track(0), right.diffusions[0:3:2], other, "right")
+        tap(left.track(1), [left.diffusions[-2]], near, "left")
+        tap(left.track(1), [right.diffusions[1]], far, "right")
+        tap(left.pad_y, left.gates[-2:], far, "left")
+        tap(left.pad_y, right.gates[:2], near, "right")
 
-    y0 = crossing + 0.56
-    upper_left = Fingers(cell, left_x, y0, LATCH_N_FINGER, LATCH_N_LENGTH,
-                         ["mid_reset", "mid_reset", "reset_b", "mid_reset"], ["mid_reset", "set_b", "set_b"])
-    upper_right = Fingers(cell, right_x, y0, LATCH_N_FINGER, LATCH_N_LENGTH,
-                          ["mid_set", "set_b", "mid_set", "mid_set"], ["reset_b", "reset_b", "mid_set"])
-    dummy_tie(cell, upper_left, 0, 0)
-    dummy_tie(cell, upper_right, 2, 3)
-    track(cell, upper_left.track(0), [upper_left.diffusions[k] for k in (0, 1, 3)], bus=BUS["mid_reset"])
-    track(cell, upper_left.track(1), [upper_right.diffusions[k] for k in (0, 2, 3)], bus=BUS["mid_set"])
-    track(cell, upper_left.pad_y, upper_left.gates[1:], bus=BUS["set_b"])
-    track(cell, upper_left.pad_y, upper_right.gates[:2], bus=BUS["reset_b"])
-    reset_b_y, set_b_y = upper_left.pad_y + TRACK, upper_left.pad_y + 2 * TRACK
-    metal1_to(cell, upper_left.diffusions[2], upper_left.y1, reset_b_y, reset_b_y)
-    metal1_to(cell, upper_right.diffusions[1], upper_right.y1, set_b_y, set_b_y)
-    track(cell, reset_b_y, [upper_left.diffusions[2]], bus=BUS["reset_b"])
-    track(cell, set_b_y, [upper_right.diffusions[1]], bus=BUS["set_b"])
+        # set_b crosses in the lower row and reset_b in the upper one, each
+        # over the span of both
+        y = left.track(2)
+        ends = [bus_x(net, hand) for net in ("set_b", "reset_b") for hand in ("left", "right")]
+        run(cell, y, [], [bus_x(near, "left"), bus_x(near, "right")], ends)
+        need(near, "left", y)
+        need(near, "right", y)
+        y0 = left.next_row()
 
-    # INPUT PAIR AND TAIL
-    # MIN2 left and MIN1 right in the lower row, swapped in the upper one, with
-    # the tail between them. RBL and RBLB come down on Metal3 at the bitline
-    # offsets and reach the two rows with mirrored straps.
-    span = 2 * END_GAP + 6 * INPUT_LENGTH + 5 * PITCH_GAP
-    x0 = CENTRE - span / 2
-    # a track's gap keeps set_b off the tail's strap
-    input_low = Fingers(cell, x0, set_b_y + 0.45 + TRACK, INPUT_FINGER, INPUT_LENGTH,
-                        ["tail", "tail", "mid_reset", "tail", "mid_set", "tail", "tail"],
-                        ["tail", "RBLB", "RBLB", "RBL", "RBL", "tail"])
-    span = 2 * END_GAP + 4 * INPUT_LENGTH + 3 * PITCH_GAP
-    tail = Fingers(cell, CENTRE - span / 2, input_low.pad_y + 0.62, TAIL_FINGER, INPUT_LENGTH,
-                   ["VSS", "VSS", "tail", "VSS", "VSS"], ["VSS", "SAE", "SAE", "VSS"])
-    span = 2 * END_GAP + 6 * INPUT_LENGTH + 5 * PITCH_GAP
-    input_high = Fingers(cell, x0, tail.pad_y + 0.57, INPUT_FINGER, INPUT_LENGTH,
-                         ["tail", "tail", "mid_set", "tail", "mid_reset", "tail", "tail"],
-                         ["tail", "RBL", "RBL", "RBLB", "RBLB", "tail"])
-    for row in (input_low, input_high):
-        dummy_tie(cell, row, 0, 0)
-        dummy_tie(cell, row, 5, 6)
-        track(cell, row.track(0), [row.diffusions[k] for k in (0, 1, 3, 5, 6)])
-    dummy_tie(cell, tail, 0, 0)
-    dummy_tie(cell, tail, 3, 4)
-    rect(cell, "Metal1", CENTRE - 0.08, input_low.y0, CENTRE + 0.08, input_high.y1)
-    track(cell, input_low.track(1), [input_low.diffusions[2]], bus=BUS["mid_reset"])
-    track(cell, input_low.track(2), [input_low.diffusions[4]], bus=BUS["mid_set"])
-    track(cell, input_high.track(1), [input_high.diffusions[2]], bus=BUS["mid_set"])
-    track(cell, input_high.track(1), [input_high.diffusions[4]], bus=BUS["mid_reset"])
-    track(cell, tail.track(0), [tail.diffusions[k] for k in (0, 1, 3, 4)], strap=VSS_STRAP)
-    track(cell, input_low.pad_y, input_low.gates[1:3], bus=BUS["RBLB"])
-    track(cell, input_low.pad_y, input_low.gates[3:5], bus=BUS["RBL"])
-    track(cell, input_high.pad_y, input_high.gates[1:3], bus=BUS["RBL"])
-    strap_y = input_high.pad_y + TRACK
-    for x in input_high.gates[3:5]:
-        metal1_to(cell, x, input_high.pad_y, strap_y, strap_y)
-    track(cell, strap_y, input_high.gates[3:5], bus=BUS["RBLB"])
+    # INPUT PAIR
+    # MIN1 left in the lower row and right in the upper one, dummies tied to
+    # the tail. The tail's columns run straight up through both rows to the
+    # tail, which shares their pitch. RBL and RBLB cross once in each row.
+    pitch = pair_pitch(max(INPUT_LENGTH, TAIL_LENGTH))
+    span = 0.3 + 6 * pitch
+    x0 = rounded(CENTRE - span / 2)
+    assert x0 >= 0.105, "the input pair's or the tail's gates are too long for the column"
+    inputs = []
+    for near, far in (("RBL", "RBLB"), ("RBLB", "RBL")):
+        row = Fingers(cell, x0, y0, INPUT_WIDTH / 4, INPUT_LENGTH,
+                      ["tail", "tail", MID[near], "tail", MID[far], "tail", "tail"],
+                      ["tail", near, near, far, far, "tail"], pitch=pitch, tracks=3)
+        dummy_tie(cell, row, 0, 0, 1)
+        dummy_tie(cell, row, 5, 6, 5)
+        tap(row.track(0), [row.diffusions[2]], MID[near], "left")
+        tap(row.track(0), [row.diffusions[4]], MID[far], "right")
 
-    # SAE across the column at the tail's pads
-    rect(cell, "Metal2", 0.0, tail.pad_y - 0.1, WIDTH, tail.pad_y + 0.1)
-    for x in tail.gates[1:3]:
-        via_at(cell, "Via1", x, tail.pad_y)
-    via_at(cell, "Via2", BUS["SAE"], tail.pad_y)
+        # The mid nodes cross like set_b and reset_b, between the drains'
+        # taps and the inputs' crossing, so that each crossing has the same
+        # neighbours.
+        y = row.track(1)
+        ends = [bus_x(net, hand) for net in ("mid_set", "mid_reset") for hand in ("left", "right")]
+        run(cell, y, [], [bus_x(MID[near], "left"), bus_x(MID[near], "right")], ends)
+        need(MID[near], "left", y)
+        need(MID[near], "right", y)
+        inputs.append(row)
+        y0 = row.next_row()
+    low, high = inputs
+    run(cell, low.pad_y, low.gates[1:3], [BRANCH_X])
+    run(cell, low.pad_y, low.gates[3:5], [mirror(BRANCH_X)])
+    run(cell, high.pad_y, high.gates[1:3], [RBLB_X])
+    run(cell, high.pad_y, high.gates[3:5], [mirror(RBLB_X)])
+    run(cell, low.track(2), [], [RBLB_X, mirror(BRANCH_X)])
+    run(cell, high.track(2), [], [BRANCH_X, mirror(RBLB_X)])
+    for x in (BRANCH_X, mirror(BRANCH_X)):
+        rect(cell, "Metal3", x - 0.1, low.track(2) - 0.15, x + 0.1, high.track(2) + 0.15)
 
-    # VSS RAIL, STRAP AND SUBSTRATE TIE
-    top = rounded(strap_y + 0.145 + 0.18 + 0.12 + 0.05)
+    # TAIL
+    # Six fingers under the VSS rail, their gates joined by a poly bar above
+    # the row and contacted between the columns onto SAE.
+    tail = Fingers(cell, x0, y0, TAIL_WIDTH / TAIL_FINGERS, TAIL_LENGTH,
+                   ["VSS", "tail", "VSS", "tail", "VSS", "tail", "VSS"], ["SAE"] * TAIL_FINGERS,
+                   pads=None, pitch=pitch)
+    assert tail.diffusions[1::2] == low.diffusions[1:7:2], "the tail shares the input rows' columns"
+    for x in tail.diffusions[1::2]:
+        column(cell, x, low.y1, high.y0)
+        column(cell, x, high.y1, max(tail.y1, tail.track(0) + 0.145))
+    run(cell, tail.track(0), tail.diffusions[1::2])
+    bar_y = rounded(max(tail.y1 + 0.22, tail.track(0) + TRACK))
+    rect(cell, "GatPoly", tail.gates[0] - TAIL_LENGTH / 2, bar_y - 0.15, tail.gates[-1] + TAIL_LENGTH / 2,
+         bar_y + 0.15)
+    pad = (0.3, 0.3) if pitch / 2 - 0.255 >= 0.18 else (0.21, 0.43)   # narrower between close columns
+    for x in (tail.gates[1], tail.gates[-2]):
+        rect(cell, "Cont", x - 0.08, bar_y - 0.08, x + 0.08, bar_y + 0.08)
+        rect(cell, "Metal1", x - pad[0] / 2, bar_y - pad[1] / 2, x + pad[0] / 2, bar_y + pad[1] / 2)
+        via_at(cell, "Via1", x, bar_y)
+    for x in (STRAP_VIA, mirror(STRAP_VIA)):
+        via_at(cell, "Via2", x, bar_y)
+    rect(cell, "Metal2", 0.0, bar_y - 0.1, WIDTH, bar_y + 0.1)
+
+    # VSS RAIL, STRAP AND SUBSTRATE TIES
+    # The tie contacts sit 0.17 um below the rail's centre, clear of the
+    # write driver's tie row in the column. They go beside the gate bar, or
+    # over it where long tail gates leave no room, raising the rail.
+    top = rounded(bar_y + pad[1] / 2 + 0.18 + 0.12)
+    # A tie keeps half the Activ space from the slice edge, and its pSD runs to
+    # the edge to merge with the mirror's.
+    tie = (max(0.11, rounded(tail.gates[0] - TAIL_LENGTH / 2 - 0.47)), rounded(tail.gates[0] - TAIL_LENGTH / 2 - 0.07))
+    if tie[1] - tie[0] < 0.3:
+        tie = (0.11, 0.51)
+        top = rounded(bar_y + 0.15 + 0.07 + 0.32)
     rect(cell, "Metal1", 0.0, top - 0.12, WIDTH, top + 0.12)
-    rect(cell, "Metal1", VSS_STRAP[0], strip, VSS_STRAP[1], top)
-    # The contacts sit below the rail's centre, 0.24 clear of the write
-    # driver's tie row in the column.
-    rect(cell, "Activ", 1.85, top - 0.35, 2.65, top + 0.15)
-    rect(cell, "pSD", 1.75, top - 0.38, 2.75, top + 0.18)
-    rect(cell, "Metal1", 1.85, top - 0.33, 2.65, top)
-    for x in (2.0, 2.5):
-        contact(cell, x, top - 0.2)
+    for x in tail.diffusions[0::2]:
+        column(cell, x, tail.y1, top)
+    strap_high = rounded(tail.y0 + 0.1)
+    via_at(cell, "Via1", STRAP_VIA, strap_high)
+    rect(cell, "Metal2", 0.0, strap_high - 0.145, STRAP_VIA + 0.145, strap_high + 0.145)
+    rect(cell, "Metal1", 0.0, strap_high - 0.145, max(tail.diffusions[0], STRAP_VIA + 0.145), strap_high + 0.145)
+    rect(cell, "Metal1", 0.0, strap_high - 0.145, VSS_STRAP, top)
+    rect(cell, "Metal2", 0.0, strap_low - 0.145, VSS_STRAP, strap_high + 0.145)
+    for x0, x1 in (tie, (mirror(tie[1]), mirror(tie[0]))):
+        rect(cell, "Activ", x0, top - 0.32, x1, top + 0.15)
+        rect(cell, "pSD", 0.0 if x0 < 0.26 else x0 - 0.1, top - 0.35, WIDTH if x1 > WIDTH - 0.26 else x1 + 0.1, top + 0.18)
+        contact(cell, rounded((x0 + x1) / 2), top - 0.17)
+    rect(cell, "Metal1", 0.0, top - 0.32, tie[1], top)
+    rect(cell, "Metal1", mirror(tie[1]), top - 0.32, WIDTH, top)
+    rect(cell, "Metal1", VDD_STRAP[0], 0.0, VDD_STRAP[1], strip[1])
 
     # BUSES
-    # latch and reset_b run on past their last vias to match the lengths of
-    # latch_b and set_b beside them
-    bus(cell, "latch", nor_p.track(0), band[3])
-    bus(cell, "latch_b", nor_p.track(4), band[3])
-    bus(cell, "set", nor_p.track(0), band[4])
-    bus(cell, "reset", nor_p.track(1), band[5])
-    bus(cell, "q_b", nor_p.track(1), buffer_n.pad_y)
-    bus(cell, "shield", above[0], buffer_n.pad_y)
-    bus(cell, "set_b", p_band[1], set_b_y)
-    bus(cell, "reset_b", p_band[1], set_b_y)
-    bus(cell, "mid_set", above[0], input_high.track(1))
-    bus(cell, "mid_reset", above[0], input_high.track(1))
-    bus(cell, "SAE", reset.pad_y, tail.pad_y)
-    for net in ("RBLB", "RBL"):
-        rect(cell, "Metal3", BUS[net] - 0.1, input_low.pad_y - 0.15, BUS[net] + 0.1, top)
+    # Each bus and its mirror image run over the union of both spans.
+    for (net, hand), (y_low, y_high) in list(spans.items()):
+        other = spans.get((PARTNER[net], "right" if hand == "left" else "left"), (y_low, y_high))
+        x = bus_x(net, hand)
+        rect(cell, "Metal3", x - 0.1, min(y_low, other[0]) - 0.15, x + 0.1, max(y_high, other[1]) + 0.15)
+    rect(cell, "Metal3", 0.0, sae_y - 0.15, SAE_BUS, bar_y + 0.15)
+    rect(cell, "Metal3", mirror(SAE_BUS), sae_y - 0.15, WIDTH, bar_y + 0.15)
+    for x in (RBLB_X, mirror(RBLB_X)):
+        rect(cell, "Metal3", x - 0.1, low.track(2) - 0.15, x + 0.1, top)
 
     # LABELS
     label(cell, "Metal1", "VDD", 0.0, -0.12, 0.2, 0.12)
     label(cell, "Metal1", "VSS", 0.0, top - 0.12, 0.2, top + 0.12)
-    label(cell, "Metal2", "SAE", 0.0, tail.pad_y - 0.1, 0.2, tail.pad_y + 0.1)
-    label(cell, "Metal3", "RBLB", BUS["RBLB"] - 0.1, top - 0.2, BUS["RBLB"] + 0.1, top)
-    label(cell, "Metal3", "RBL", BUS["RBL"] - 0.1, top - 0.2, BUS["RBL"] + 0.1, top)
-    label(cell, "Metal4", "Q", Q_X - 0.1, 0.0, Q_X + 0.1, 0.2)
-    x = nor_p.diffusions[0]
-    label(cell, "Metal1", "latch", x - 0.08, 1.0, x + 0.08, 1.2)
-    x = nor_p.diffusions[4]
-    label(cell, "Metal1", "latch_b", x - 0.08, 1.0, x + 0.08, 1.2)
+    label(cell, "Metal2", "SAE", 0.0, sae_y - 0.1, 0.2, sae_y + 0.1)
+    label(cell, "Metal3", "RBLB", RBLB_X - 0.1, top - 0.2, RBLB_X + 0.1, top)
+    label(cell, "Metal3", "RBL", mirror(RBLB_X) - 0.1, top - 0.2, mirror(RBLB_X) + 0.1, top)
+    label(cell, "Metal4", "Q", CENTRE - 0.1, 0.0, CENTRE + 0.1, 0.2)
+    for name, x in (("latch", latch_n_x), ("latch_b", mirror(latch_n_x))):
+        label(cell, "Metal1", name, x - 0.08, n_top - 0.25, x + 0.08, n_top - 0.05)
     return cell
 
 

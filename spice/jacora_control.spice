@@ -3,10 +3,10 @@
 
 * CLOCK
 * The latches get their own clock branch, so that their gate load stays off
-* the path from CLK to the row enables.
-xclk1 clk_b CLK VDD VSS sg13g2_inv_1
+* the path from CLK to the row enables. That path is two stages, CLK to
+* clk_b and clk_b to start, so clk_b's driver is an inv_2.
+xclk1 clk_b CLK VDD VSS sg13g2_inv_2
 xclk2 clk_i clk_b VDD VSS sg13g2_inv_1
-xclk3 clk_p clk_b VDD VSS sg13g2_inv_1
 
 * ADDRESS AND DATA LATCH GATE
 * The A and D latches open when CLK falls, but after a write only once WDEN
@@ -49,8 +49,11 @@ xld14 DL14 D14 clk_w VDD VDD VSS sg13g2_dllrq_1
 xld15 DL15 D15 clk_w VDD VDD VSS sg13g2_dllrq_1
 
 * ACCESS PHASE
-xact act_b clk_p en_l VDD VSS sg13g2_nand2_1
-xstart start act_b VDD VSS sg13g2_inv_1
+* start is CLK and the latched EN, taken from clk_b in one gate (clk_b on the
+* pull-up next to the output, as it comes last). The access phase ends one
+* stage after clk_b rises, no later than the latches open.
+xenb en_b en_l VDD VSS sg13g2_inv_1
+xstart start en_b clk_b VDD VSS sg13g2_nor2_2
 xweb we_b we_l VDD VSS sg13g2_inv_1
 xrd rd_b start we_b VDD VSS sg13g2_nand2_1
 xwrn wr_b start we_l VDD VSS sg13g2_nand2_1
@@ -64,12 +67,23 @@ xchain start sae_tap cd_end VDD VSS jacora_replica_chain
 * bitline stops discharging while the sense amplifier resolves on the split
 * that the bitlines hold. RDEN keeps its own gate from start, because one
 * more stage or a series pull-up before it delays RWL and costs split at SAE.
+* SAE drives the 16 sense amplifiers (about 250 fF at idle, more once their
+* tails conduct), so sae_n reaches it through three inverters of rising
+* size, about 3.5 fan-out each; its last stage is two inv_16 in parallel.
+* The tap and sae_n come first in their gates' stacks, next to the output.
+* RDEN drives the 16 row drivers (about 35 fF): start reaches it through a
+* nand2_2 and an inv_4, and we_b and sae_n are joined apart in an and2, which
+* is settled before start rises and ends RDEN after sae_n falls.
 xread read rd_b VDD VSS sg13g2_inv_1
 xpre PRE_B rd_b VDD VSS sg13g2_inv_2
 xsaeg sae_n sae_tap read VDD VSS sg13g2_nand2_1
-xsae SAE sae_n VDD VSS sg13g2_inv_4
-xrdenb rden_b start we_b sae_n VDD VSS sg13g2_nand3_1
-xrden RDEN rden_b VDD VSS sg13g2_inv_2
+xsae1 sae_1 sae_n VDD VSS sg13g2_inv_2
+xsae2 sae_2 sae_1 VDD VSS sg13g2_inv_8
+xsae SAE sae_2 VDD VSS sg13g2_inv_16
+xsaeb SAE sae_2 VDD VSS sg13g2_inv_16
+xrdeng rden_g we_b sae_n VDD VSS sg13g2_and2_1
+xrdenb rden_b start rden_g VDD VSS sg13g2_nand2_2
+xrden RDEN rden_b VDD VSS sg13g2_inv_4
 
 * WRITE ENABLES
 * WREN is set once CDEN is up and held until the access phase ends, so that
@@ -95,7 +109,6 @@ xwden WDEN wr_b wwl_replica_b VDD VSS sg13g2_nand2_2
 xcw1 clk_w VSS cparasitic C=3f
 xcw10 clk_d VSS cparasitic C=1f
 xcw9 clk_i VSS cparasitic C=1f
-xcw7 clk_p VSS cparasitic C=1f
 xcw2 start VSS cparasitic C=1f
 xcw3 rd_b VSS cparasitic C=1f
 xcw4 wr_b VSS cparasitic C=1f

@@ -275,3 +275,45 @@ def test_deeper_dip_wins_either_order(one, zero, capsys):
 def test_dip_before_sae_and_low_bitline_are_not_counted(capsys):
     result = figures(column(split_one=0.3, split_zero=0.3), capsys)
     assert result["high_bitline_min_v"] == pytest.approx(VDD, abs=0.01)
+
+
+# READ ENABLES
+
+def with_chain(data, rwl=(25.8, 65.9), tap=(25.6, 65.5)):
+    """RWL and the replica tap rising at the given times (ns), falling 5 ns later."""
+    for name, times in (("v(rwl)", rwl), ("v(xctl.sae_tap)", tap)):
+        points = [(0, 0)]
+        for when in times:
+            points += [(when - 0.05, 0), (when + 0.05, VDD), (when + 5, VDD), (when + 5.1, 0)]
+        data[name] = ramp(data["time"], points + [(100, 0)])
+    return data
+
+
+def test_known_enable_times(capsys):
+    result = figures(with_chain(column()), capsys)
+    # the clock crosses VDD/2 at 25.05 and 65.05 ns, SAE at 26.05 and 66.05 ns
+    assert result["clk_to_rwl_ns"] == pytest.approx(65.9 - 65.05, abs=0.01)
+    assert result["clk_to_sae_ns"] == pytest.approx(1.0, abs=0.01)
+    assert result["sae_tap_to_sae_ns"] == pytest.approx(66.05 - 65.5, abs=0.01)
+
+
+@pytest.mark.parametrize("rwl, tap", [((25.8, 65.9), (25.6, 65.5)), ((25.9, 65.8), (25.5, 65.6))])
+def test_slower_read_sets_enable_times_either_order(rwl, tap, capsys):
+    result = figures(with_chain(column(), rwl, tap), capsys)
+    assert result["clk_to_rwl_ns"] == pytest.approx(0.85, abs=0.01)
+    assert result["sae_tap_to_sae_ns"] == pytest.approx(0.55, abs=0.01)
+
+
+def test_enable_times_need_their_columns(capsys):
+    result = figures(column(), capsys)
+    assert "clk_to_rwl_ns" not in result and "sae_tap_to_sae_ns" not in result
+    assert result["clk_to_sae_ns"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_enable_times_through_main(tmp_path, capsys):
+    path = tmp_path / "read_margin.dat"
+    write_case(path, with_chain(column()), read_margin.COLUMNS + read_margin.CHAIN)
+    assert read_margin.main(["read_margin", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["clk_to_rwl_ns"]) == pytest.approx(0.85, abs=0.01)
+    assert float(printed["sae_tap_to_sae_ns"]) == pytest.approx(0.55, abs=0.01)

@@ -118,7 +118,15 @@ def test_hysteresis_has_its_sign_and_the_offset_its_centre():
     assert figures["offset_up_mv"] == pytest.approx(5.0, abs=0.6)
     assert figures["offset_down_mv"] == pytest.approx(-1.0, abs=0.6)
     assert figures["hysteresis_mv"] == pytest.approx(6.0, abs=1.0)
+    assert figures["hysteresis_magnitude_mv"] == pytest.approx(6.0, abs=1.0)
     assert figures["offset_mv"] == pytest.approx(2.0, abs=0.6)
+
+
+def test_decisions_that_alternate_near_the_threshold_fail():
+    # each decision pushing the next one the other way, more than a step
+    inputs = staircase(0.5e-3, 160)
+    with pytest.raises(OffsetError, match="changes its decision"):
+        offset_figures(vectors_of(*waveforms(inputs, comparator(-1e-3, hysteresis=-3e-3))))
 
 
 def test_kickback_step_at_the_change_stays_in_its_sweep():

@@ -2,7 +2,7 @@
 
 Jacora is a soft-error-hardened 16-word by 16-bit configuration SRAM macro on IHP SG13G2 (sg13_lv devices, 1.2 V, 1.08 to 1.32 V, -40 to 105 C). It holds the setpoints and thresholds of a PMIC, where one upset bit moves a rail. Every bit is a 14T cell whose latch reaches a cap_cmim between qc and nqc through two transmission gates. A strike on a storage node must also charge the capacitor before the cell flips, so the cell's critical charge is well above that of the same latch with its gates held open.
 
-The gates conduct in standby and open for a write. The write drivers flip the latch with the capacitor cut off, the replica chain then reconnects the capacitor while WWL is still high, and the drivers rewrite the cell with the capacitor attached. Reads use a separate two-transistor stack on each storage node and a StrongARM sense amplifier per column, so a read never disturbs the latch. A write ends with WWL first, then the write drivers let go, and only then do the address and data latches pass the next cycle's inputs.
+The gates conduct in standby and open for a write. The write drivers flip the latch with the capacitor cut off, the replica chain then reconnects the capacitor while WWL is still high, and the drivers rewrite the cell with the capacitor attached. Reads use a separate two-transistor stack on each storage node and a StrongARM sense amplifier per column, whose NAND latch holds Q until the next read, so a read never disturbs the cell's latch. A write ends with WWL first, then the write drivers let go, and only then do the address and data latches pass the next cycle's inputs.
 
 The bitcell is drawn with its 3.0 um MIM above it, and one KLayout script (`layout/jacora_layout.py`) draws every leaf of the array, the rows and the columns: the bitcell, the row driver, the replica chain, the precharge, the write driver and the sense amplifier. The same script tiles the 16 by 16 array and assembles the core from the array, 16 row drivers and 16 column slices. Each drawn leaf and the core pass the kit's DRC and LVS in their own configurations, and every bench of the macro simulates the drawn leaves extracted. The control, the predecode and the kit's gates stay schematic, with estimated wire loads. A March C- controller in SystemVerilog sits in front of the macro, and a model computes the critical charge from block simulations of the extracted cell. `doc/datasheet.rst` is the datasheet.
 
@@ -47,18 +47,18 @@ Every figure below comes from the CI run of this landing (`signoff run` on each 
 | Model against transistors, critical charge | at most 10 % | 0.69 % (tt 0.55, ff 0.45, sf 0.60, fs 0.46) | ss | model, every corner, model from block simulations of the extracted cell |
 | Model's critical charge ratio, q / nq (our rows) | at least 1.3 | 1.708 / 1.716 (tt 1.846 / 1.856) | fs | model, every corner, model |
 | Pattern bit errors | 0 | 0 at every corner | | pattern, every corner, extracted word 15, column 15 and drawn leaves, controller in front with TEST low |
-| Read access, CLK to Q | at most 6 ns (stretch 3 ns) | 3.039 ns, stretch missed by 39 ps (tt 1.995, sf 2.545, ff 1.545, fs 1.534) | ss | pattern, every corner, extracted word, column and drawn leaves, controller in front |
+| Read access, CLK to Q | at most 6 ns (stretch 3 ns, goal 2.5 ns) | 2.374 ns (tt 1.555, sf 2.048, ff 1.215, fs 1.173) | ss | pattern, every corner, extracted word, column and drawn leaves, controller in front |
 | Hold SNM | at least 140 mV | 425.7 mV (tt 485.9) | sf | snm, every corner, extracted cell |
 | Hold SNM mean - 4 sigma, ss, 1.08 V, 100 samples | at least 50 mV | 452.8 mV (mean 479.7, sigma 6.73) | ss | snm, mismatch, schematic cell |
 | Hold SNM mean - 4 sigma, ff, 1.08 V, 100 samples | at least 50 mV | 361.4 mV (mean 389.1, sigma 6.91) | ff | snm, mismatch, schematic cell |
-| Supply current, alternating write and read at 50 MHz | at most 200 uA (goal 150 uA) | 197.1 uA, goal missed | tt | power, tt, 256 extracted cells and drawn leaves |
-| Standby leakage | at most 250 nA | 55.3 nA | tt | leakage, tt, 256 extracted cells and drawn leaves |
-| Standby leakage, ff, 105 C (stretch) | at most 2 uA | 5.54 uA, missed | ff | leakage, ff, 256 extracted cells and drawn leaves |
-| Read bitline split at SAE (our row) | at least 72 mV | 200.9 mV (tt 454.5) | ss | read_margin, every corner, extracted cell and drawn leaves |
-| Write complete before WWL falls (our row) | at least 0 ns of slack | 4.762 ns (tt 6.404) | ss | read_margin, every corner, extracted cell and drawn leaves |
-| Rise of the low node after a write (our row) | at most 70 mV | 6.87 mV (tt 3.78) | ff | read_margin, every corner, extracted cell and drawn leaves |
-| Sense amplifier offset sigma, 30 samples, read stacks on the bitlines (our row) | at most 8 mV | 5.99 mV (tt 5.42) | ff | sa_offset, tt and ff, mismatch on the extracted amplifier, two extracted cells' stacks on the bitlines, drawn precharge |
-| Wrong decisions of two wide reads, read stacks on the bitlines, no mismatch (our row) | 0 | 0 at tt and ff | | sa_read, tt and ff, extracted amplifier, two extracted cells' stacks on the bitlines, drawn precharge |
+| Supply current, alternating write and read at 50 MHz | at most 200 uA (goal 150 uA) | 177.3 uA, goal missed | tt | power, tt, 256 extracted cells and drawn leaves |
+| Standby leakage | at most 250 nA | 51.1 nA | tt | leakage, tt, 256 extracted cells and drawn leaves |
+| Standby leakage, ff, 105 C (stretch) | at most 2 uA | 5.49 uA, missed | ff | leakage, ff, 256 extracted cells and drawn leaves |
+| Read bitline split at SAE (our row) | at least 72 mV | 437.5 mV (tt 689.6) | ss | read_margin, every corner, extracted cell and drawn leaves |
+| Write complete before WWL falls (our row) | at least 0 ns of slack | 4.710 ns (tt 6.342) | ss | read_margin, every corner, extracted cell and drawn leaves |
+| Rise of the low node after a write (our row) | at most 70 mV | 6.83 mV (tt 4.12) | ff | read_margin, every corner, extracted cell and drawn leaves |
+| Sense amplifier offset sigma, 30 samples, each midway between its thresholds from Q low and Q high, read stacks on the bitlines (our row) | at most 8 mV | 6.26 mV (tt 5.59) | ff | sa_offset, tt and ff, mismatch on the extracted amplifier, two extracted cells' stacks on the bitlines, drawn precharge |
+| Wrong decisions of two full reads, read stacks on the bitlines, no mismatch (our row) | 0 | 0 at tt and ff | | sa_read, tt and ff, extracted amplifier, two extracted cells' stacks on the bitlines, drawn precharge |
 | Write with the capacitor attached (our row) | at most 6 ns | 4.40 ns | ss | bitcell_write, every corner, extracted cell (signoff/bitcell.toml) |
 | Written difference held after WWL falls (our row) | at least 1 V | 1.079 V | ss | bitcell_write, every corner, extracted cell |
 | RWL to a 100 mV drop on the read bitline, farthest cell (our row) | at most 300 ps | 115.4 ps | ss | array_read, every corner, extracted array (signoff/array.toml) |
@@ -70,34 +70,50 @@ Every figure below comes from the CI run of this landing (`signoff run` on each 
 | Controller setup slack, slow / fast Liberty corner, 5 % derate | at least 0 | 0.183 / 0.365 ns | slow | flow, routed controller |
 | Controller hold slack, slow / fast Liberty corner, 5 % derate | at least 0 | 0.188 / 0.077 ns | fast | flow, routed controller |
 
-With the drawn leaves the read access at ss is 3.039 ns, 39 ps over the 3 ns stretch row, which gates nothing. It was 2.309 ns with the schematic periphery. Most of the difference is in the sense amplifier: sized for read energy and then extracted, it took 1.72 ns from SAE to a rising Q at ss, and the doubled tail brought that to 1.42 ns (sa_systematic, ss, `doc/failures.rst`). The read of the extracted core from RDEN to Q takes 2.385 ns at ss (core_read).
+The read path was rebuilt in this landing. The sense amplifier's StrongARM now drives a NAND SR latch drawn beside it, with set_b and reset_b on the VSS-side NMOS of each NAND, so the latch's load on them does not depend on the state it holds, and one inverter drives Q. The control's RDEN and SAE drivers are sized for their lines. `doc/sense_amp.rst` gives the amplifier's sizing. Read access at ss fell from 3.039 to 2.374 ns (pattern). The read path at ss in read_margin (CI run, extracted cell and drawn leaves, the other leaves' loads from their extractions), from CLK's 50 % point:
 
-The StrongARM's kickback pulls the high read bitline down once SAE fires. Its lowest level after SAE is 0.713 V at ss and 0.723 V at ff (0.725 V at tt), from `high_bitline_min_v` of read_margin in the CI run, with the extracted cell and the drawn leaves. The precharge restores it in the next CLK low phase.
-
-The offset bench reads two extracted cells' stacks on bitlines that carry 16 extracted cells and the drawn precharge, and applies the kit's mismatch to the extracted amplifier. Its samples centre on +7.9 mV at tt and +9.5 mV at ff (-2.4 to 23.2 mV over the 30 samples at ff, CI run). Each sample bisects the RWL width in 9 reads (7 where a read is left metastable), and the widest reads of both rows are made only where the bisection closes on an end of its range. The split at SAE is at least 200.9 mV.
-
-`sa_read` reads the same column with no mismatch, once at tt and once at ff. Two wide reads, one each way from the opposite output, give the read energy and the delay from SAE to Q, and a bisection gives the threshold of the real bitlines with no mismatch:
-
-| Figure (sa_read, CI run, extracted amplifier and cells, no mismatch) | tt | ff |
-|---|---|---|
-| Read energy from the amplifier's supply | 267.4 fJ | 349.4 fJ |
-| SAE to Q, rising / falling | 0.878 / 0.775 ns | 0.717 / 0.645 ns |
-| Threshold of the real bitlines (systematic offset) | +5.27 mV | +6.90 mV |
-| Mean of the 30 offset samples (sa_offset) | +7.9 mV | +9.5 mV |
-
-The amplifier alone is within 0.5 mV (sa_systematic), so most of the +5.3 to +6.9 mV comes from the column around it, the bitcell's unequal RBL and RBLB capacitance (1.30 against 0.83 fF a cell) among it. At ff five of the 30 samples end their bisection with a step of 2.8 to 5.6 mV, because the smallest RWL pulse already splits the bitlines by about 5.7 mV there (`doc/failures.rst`).
-
-The power bench gives each block its own supply and prints its share (power, tt, CI run, 256 extracted cells and drawn leaves). `doc/power.rst` gives the three attempts toward the 150 uA goal.
-
-| Block | Supply current at tt |
+| Read at ss | From CLK |
 |---|---|
-| Sense amplifiers | 83.9 uA |
-| Control | 45.6 uA |
-| Write drivers | 24.7 uA |
-| Array | 18.5 uA |
-| Precharge | 14.4 uA |
-| Decoder and row drivers | 10.0 uA |
-| Total | 197.1 uA |
+| RWL rises | 0.766 ns |
+| sae_tap rises | 0.675 ns |
+| SAE rises | 1.213 ns |
+| Q | 2.319 ns |
+
+Q comes 1.106 ns after SAE on a 437.5 mV split. With a 50 mV input the drawn amplifier takes 1.350 / 1.321 ns from SAE to a rising / falling Q at ss (sa_systematic, extracted), against 1.42 ns before and the goal of 0.8 ns, which is missed: the schematic takes 0.99 ns, and the drawn wiring and the longer gates that keep the offset within its row take the rest. read_margin's SAE, RDEN and PRE_B carry the other leaves from their extracted netlists and Q the controller's inputs and an inv_2 (`jacora/lineload.py`), so its CLK to Q at ss is within 2.3 % of the pattern's.
+
+The StrongARM's kickback pulls the high read bitline down once SAE fires. Its lowest level after SAE is 0.619 V at worst (sf), 0.666 V at ss and 0.649 V at ff (0.665 V at tt), from `high_bitline_min_v` of read_margin in the CI run, with the extracted cell and the drawn leaves. The precharge restores it in the next CLK low phase.
+
+The offset bench reads two extracted cells' stacks on bitlines that carry 14 more extracted cells and the drawn precharge, and applies the kit's mismatch to the extracted amplifier. A fixed 150 ps RWL pulse on one row or the other, fed through a kit resistor, sets the split by its amplitude, so the split passes through zero smoothly at every corner. SAE stays high to the end of each read, as in the macro. Each sample is searched twice, from Q low and from Q high, every read measuring its split, until each threshold is bracketed within 0.5 mV, and its offset is the midpoint of the two thresholds. The old bench's 0.8 ns SAE pulse cut off slow decisions near the threshold and left a dead band of 13.6 mV at tt, which had put the samples' mean at +7.9 mV (`doc/failures.rst`).
+
+`sa_read` reads the same column with no mismatch, once at tt and once at ff. Two full reads, one each way from the opposite output, give the read energy and the delay from SAE to Q, and the same search gives the threshold of the real bitlines from both states:
+
+| Figure (sa_read and sa_offset, CI run, extracted amplifier and cells) | tt | ff |
+|---|---|---|
+| Read energy from the amplifier's supply (goal 150 fJ at tt) | 185.2 fJ | 242.7 fJ |
+| SAE to Q, rising / falling | 0.744 / 0.771 ns | 0.607 / 0.624 ns |
+| Threshold of the real bitlines, no mismatch (systematic offset) | -3.55 mV | -3.97 mV |
+| Its hysteresis, from Q low less from Q high | 1.18 mV | 1.18 mV |
+| Offset sigma, 30 samples | 5.59 mV | 6.26 mV |
+| Samples' hysteresis | 0.53 to 1.50 mV | 0.59 to 1.65 mV |
+| Reads a sample, both states | 9 to 14 | 9 to 16 |
+
+The old drawn amplifier read 272.2 fJ at tt on this bench, so the read energy fell by 32 %, and the 150 fJ goal is missed: the pairs kept their gate area for the offset row (`doc/sense_amp.rst`). `make sa-offset-corners` runs the offset bench once at ss, sf and fs, outside CI:
+
+| Corner (sa-offset-corners, 30 samples, extracted amplifier) | Sigma | Mean | Samples' hysteresis |
+|---|---|---|---|
+@SAC_ROWS@
+
+The power bench gives each block its own supply and prints its share (power, tt, CI run, 256 extracted cells and drawn leaves). The goal of the read path's rebuild was 160 uA. The amplifiers fell from 83.9 to 57.3 uA, and the control rose from 45.6 to 51.7 uA with the larger SAE and RDEN drivers, so the total is 177.3 uA and the goal is missed. `doc/power.rst` gives the earlier attempts toward the specification's 150 uA goal.
+
+| Block | Supply current at tt | Before the rebuild |
+|---|---|---|
+| Sense amplifiers | 57.3 uA | 83.9 uA |
+| Control | 51.7 uA | 45.6 uA |
+| Write drivers | 23.8 uA | 24.7 uA |
+| Array | 18.5 uA | 18.5 uA |
+| Precharge | 15.9 uA | 14.4 uA |
+| Decoder and row drivers | 10.0 uA | 10.0 uA |
+| Total | 177.3 uA | 197.1 uA |
 
 The hold SNM mismatch rows stay on the schematic cell, as the specification gives them. The mismatch samples of the kit's devices need the schematic, and the extraction adds only capacitance, which does not move a DC transfer curve.
 
@@ -109,12 +125,12 @@ Every planted fault is caught in CI:
 - `sae_tap_early` (SAE tapped after the chain's second stage in place of its fourth, in the schematic and in the layout script): with the drawn leaves the split at SAE falls to 0.58 mV at ss and stays below 72 mV at all five corners, 59.5 mV at most.
 - `mim_edge` (the MIM moved to within the MIM space of the tile edge): DRC of the array fails on MIM.b.
 - `tg_gate_cd_model` (the same gate-polarity slip, run through the model): the model's ratio falls to 0.977 at fs and fails `model_ratio_q` at four of the five corners. At sf it gives 1.742, for the same reason as above.
-- `latch_dummy_missing` (the layout script draws the lower left half of the sense amplifier's NMOS latch pair without its end dummy, `signoff/sense_amp.toml`): the systematic offset of the drawn amplifier reaches -17.6 mV at ss to -27.6 mV at ff against 1.5 mV, at all five corners.
+- `latch_dummy_missing` (the layout script draws MNL1's half of the lower row of the sense amplifier's NMOS latch pair without its end dummy, `signoff/sense_amp.toml`): the systematic offset of the drawn amplifier reaches 18.3 to 28.6 mV (ff) against 1.5 mV, at all five corners.
 - `march_skip_read` (the down r0 w1 element of the controller loses its read): the controller's bench counts 2050 failed checks, because every run now takes 144 operations. March C- reads each single-cell fault in two elements, so the detected fraction stays at 100 %, and the sequence check catches the fault.
 
 The runs at the crossings of the ranges (fast and hot at 1.08 V, slow and cold against the smallest passives, fast and hot against the largest passives, slow and cold at 1.32 V) are in `doc/crossings.rst`, from the last landing with the schematic periphery. Every row was met there. The lowest critical charge ratio of all, 1.691, is at ss with 1.08 V, -40 C and bcs passives.
 
-The stretch leakage row is missed by 2.8 times (5.54 uA, of which the sense amplifiers draw 1.86 uA). `doc/leakage.rst` gives the breakdown by block and the three attempts. The control's kit latches, the array's latches and the read stacks fed by the precharge alone draw about 2 uA at ff, so the row is out of reach without new input latches, a new bitcell and floating bitlines in standby.
+The stretch leakage row is missed by 2.7 times (5.49 uA, of which the sense amplifiers draw 1.48 uA and the control 1.34 uA, against 5.54, 1.86 and 1.01 uA before the read path's rebuild). `doc/leakage.rst` gives the breakdown by block and the three attempts. The control's kit latches, the array's latches and the read stacks fed by the precharge alone draw about 2 uA at ff, so the row is out of reach without new input latches, a new bitcell and floating bitlines in standby.
 
 ## Layout
 
@@ -126,14 +142,14 @@ The stretch leakage row is missed by 2.8 times (5.54 uA, of which the sense ampl
 | jacora_replica_chain | 11.1 by 4.5 um | 50.0 um2 (56.3 um2 as signoff measures it) |
 | jacora_precharge | 6.4 by 2.2 um column pitch | 14.1 um2 (14.8 um2 as signoff measures it) |
 | jacora_write_driver | 6.4 by 6.5 um | 41.6 um2 (44.1 um2 as signoff measures it) |
-| jacora_sense_amp | 6.4 by 35.98 um | 230.2 um2 (234.3 um2 as signoff measures it) |
-| jacora_core | 125.33 by 117.3 um | 14703 um2 |
+| jacora_sense_amp | 6.4 by 17.69 um | 113.2 um2 (117.25 um2 as signoff measures it), against 230.2 um2 before |
+| jacora_core | 125.33 by 99.03 um | 12411 um2, against 14703 um2 before |
 
 The q side of the cell is drawn once and mirrored about the centre line. Rails and ties are on Metal1 at the cell's edges, row lines on Metal2 and bitlines on Metal3. Metal5 is the nqc plate, and TopMetal1 comes down from the top plate (qc) to a Metal5 island beside it. Odd rows and columns of the array are mirrored. `doc/bitcell_layout.png` and `doc/array_corner.png` are drawn from the GDS by `make plots` (`layout/plot_layout.py`), and so are `doc/column_slice.png` (column 0 from the sense amplifier up to the first row of cells) and `doc/core_corner.png` (the core's lower left corner, with the row drivers, the array's corner and two column slices).
 
 The row driver sits left of the array at its row pitch, with odd rows mirrored like the array's. Its three NAND3 selects come first, then the WWL, RWL, CD and CDB drivers, each a row of vertical gates with the NMOS above the VSS rail and the PMOS below the VDD rail. SELA and SELB enter on Metal2 at its left edge, WREN, RDEN and CDEN run through it on Metal3, and the four row lines leave on Metal2 at the array's track offsets and abut the array's row lines. The replica chain is the same kind of row, six inverters long.
 
-Each column slice stacks the precharge, the write driver and the sense amplifier under the array at its 6.4 um pitch, mirrored in odd columns like the array. The read bitlines run straight down on Metal3 from the array's edge at 0.85 um from each side, and PRE_B, WDEN and SAE run across the slices on Metal2. The sense amplifier's input pair, NMOS latch pair and PMOS latch pair are each drawn as a common-centroid group over two rows with a dummy at both ends, with the tail between the input rows. RBL and RBLB enter at mirrored offsets with mirrored straps, and every pair of mirrored nets runs on mirrored buses. set_b and reset_b, the StrongARM's outputs, run side by side between the SR latch's static latch lines over equal spans, because their coupling to set and reset alone moved the systematic offset by 10 mV (`doc/failures.rst`). Q leaves on Metal4 down the column's centre. The slices' rails run out on Metal1 to the row drivers' Metal3 straps. D stays on Metal4 at the write driver's lower edge, inside the core.
+Each column slice stacks the precharge, the write driver and the sense amplifier under the array at its 6.4 um pitch, mirrored in odd columns like the array. The read bitlines run straight down on Metal3 from the array's edge at 0.85 um from each side, and PRE_B, WDEN and SAE run across the slices on Metal2. The sense amplifier is drawn from the VDD rail up as the reset devices, the PMOS latch pair, a band with the NAND latch and the Q driver (PMOS below, NMOS above, with shared gates), the NMOS latch pair, the input pair and the tail under the VSS rail, mirror-symmetric about the column's centre line. Each pair is a common-centroid group over two rows, cross-coupled in both rows, with a dummy at each outer end. set_b and reset_b stay inside the StrongARM and the latch beside it, at 10.6 and 10.7 fF each against about 21 fF before, and their Metal3 buses are kept apart, because thick Metal3 couples about 0.23 fF a micron at minimum space and the amplifier moves about 23 mV a femtofarad of imbalance on set_b (`doc/failures.rst`). SAE runs across the column on Metal2 and down both column edges on Metal3, where it merges with the neighbour's. The VSS strap on the left edge is Metal2 through the latch and input rows. Q leaves on Metal4 down the column's centre, from the driver's two fingers. The slices' rails run out on Metal1 to the row drivers' Metal3 straps. D stays on Metal4 at the write driver's lower edge, inside the core.
 
 The core's lower left corner below the row drivers is empty: the control and predecode, still schematic, are meant to go there.
 
@@ -145,8 +161,9 @@ Every drawn leaf has a configuration of its own with the five locked corners and
 | START to SAE (our row) | 0.2 to 1 ns | 0.252 to 0.426 ns (tt 0.314) | fs, ss | replica_chain, every corner, extracted chain (`signoff/replica_chain.toml`) |
 | PRE_B to a discharged RBL within 50 mV of VDD, 16 extracted cells (our row) | at most 1 ns | 0.239 ns (tt 0.171) | ss | precharge, every corner (`signoff/precharge.toml`) |
 | WDEN to the write bitline below 10 % of VDD, 16 extracted cells (our row) | at most 1 ns | 0.381 ns (tt 0.233) | ss | write_driver, every corner (`signoff/write_driver.toml`) |
-| Systematic offset of the drawn amplifier, no mismatch (our row) | at most 1.5 mV | 0.501 mV (tt 0.479, ss 0.062) | ff | sa_systematic, every corner (`signoff/sense_amp.toml`) |
-| Read of word 15, columns 14 and 15, RDEN to Q (our row) | at most 2.5 ns | 2.385 ns (tt 1.608, sf 2.082, ff 1.284, fs 1.239) | ss | core_read, every corner, extracted core (`signoff/core.toml`) |
+| Systematic offset of the drawn amplifier, no mismatch (our row) | at most 1.5 mV | 0.249 mV (tt 0.245, ss 0.236), within the bench's 0.25 mV resolution | ff | sa_systematic, every corner (`signoff/sense_amp.toml`) |
+| Hysteresis of the drawn amplifier, rising less falling sweep, SAE low 1.5 ns (our row) | at most 2 mV | 1.250 mV (0.235 at most elsewhere) | sf | sa_systematic, every corner (`signoff/sense_amp.toml`) |
+| Read of word 15, columns 14 and 15, RDEN to Q (our row) | at most 2.5 ns | @CORE@ | ss | core_read, every corner, extracted core (`signoff/core.toml`) |
 | Wrong values of Q14 and Q15 after that read (our row) | 0 | 0 at every corner | | core_read, every corner, extracted core |
 
 The extracted cell carries its share of every line. On the extracted array each line is within 10 % of sixteen times the cell's share (WWL 39.7 against 36.1 fF, RWL 29.0 against 29.7, CD 22.5 against 21.9, CDB 38.2 against 38.5, WBL 18.6 against 18.6, RBL 15.3 against 14.8 fF), so the pattern, power and leakage benches carry the array's loads through the extracted cells, and the array's estimated wire loads are gone.
