@@ -100,9 +100,9 @@ plots: build/gds/jacora_bitcell.gds build/gds/jacora_array.gds build/gds/jacora_
 	$(PYTHON) layout/plot_layout.py build/gds/jacora_array.gds jacora_array doc/array_corner.png \
 	  --window 0 0 18 15
 	$(PYTHON) layout/plot_layout.py build/gds/jacora_core.gds jacora_core doc/column_slice.png \
-	  --window 0 -45.2 6.4 4.5
+	  --window 0 -27.2 6.4 4.5
 	$(PYTHON) layout/plot_layout.py build/gds/jacora_core.gds jacora_core doc/core_corner.png \
-	  --window -22.2 -45.2 13 10
+	  --window -22.2 -27.2 13 10
 
 # DATASHEET PLOTS
 # From the output of a signoff run of signoff/jacora.toml (its values.csv,

@@ -142,8 +142,9 @@ controller in front, every drawn leaf extracted) once at each crossing
 above and at one more, ss_hot: slow process at 1.08 V and 105 C with wcs
 passives, where the pattern had stopped with "timestep too small"
 (``doc/failures.rst``). It takes about 35 minutes a crossing on one core and
-leaves its logs in ``build/crossings/``. The figures below are from that
-target, run once with the deck's vntol of 10 uV. The short benches above
+leaves its logs in ``build/crossings/``. We ran it once before the read
+path's rebuild, with the deck's vntol of 10 uV, and once after it, with the
+NAND-latch amplifier and the resized read enables. The short benches above
 were not run at ss_hot.
 
 .. list-table::
@@ -156,28 +157,36 @@ were not run at ss_hot.
      - ss_bcs
      - ff_wcs
      - ss_high
-   * - Bit errors
+   * - Bit errors, both runs
      - 0
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - Read access, CLK to Q (ns)
+   * - Read access before the rebuild (ns)
      - at most 6 (stretch 3)
      - 3.294
      - 2.133
      - 3.024
      - 1.551
      - 1.800
-   * - Time steps a cycle
+   * - Read access after the rebuild (ns)
+     - at most 6 (stretch 3)
+     - 2.557
+     - 1.671
+     - 2.369
+     - 1.226
+     - 1.411
+   * - Time steps a cycle after the rebuild
      -
-     - 127.8
-     - 132.0
-     - 133.1
-     - 141.1
-     - 148.1
+     - 134.5
+     - 134.8
+     - 137.7
+     - 142.4
+     - 149.4
 
-Every binding row holds at every crossing. The read access stretch row of
-3 ns is missed at ss_hot and ss_bcs, as it is at the ss corner (3.039 ns).
-At ss_hot the read is 0.26 ns slower than at the ss corner, which is cold.
+Every binding row holds at every crossing. After the rebuild the 3 ns
+stretch row holds at every crossing too, and the read path's goal of
+2.5 ns holds everywhere but ss_hot (2.557 ns), where the read is 0.18 ns
+slower than at the ss corner, which is cold (2.374 ns).

@@ -140,7 +140,7 @@ Interface timing
    * - CLK rise to Q valid (read access)
      -
      - 6 ns
-     - 2.31 ns at worst (ss)
+     - 2.374 ns at worst (ss), extracted leaves, ``pattern``
    * - test and the release of rst_n after clk rise
      - 0 ns
      - 5 ns
@@ -254,7 +254,7 @@ pattern is its synthesised netlist in the kit's cells at transistor level.
      - extracted word 15, column 15 and drawn leaves, ``pattern``
    * - Read access, CLK rise to Q
      - at most 6 ns (stretch 3 ns)
-     - 3.039 ns (tt 1.995), stretch missed
+     - 2.374 ns (tt 1.555)
      - ss
      - extracted word, column and drawn leaves, ``pattern``
    * - Hold SNM
@@ -274,37 +274,37 @@ pattern is its synthesised netlist in the kit's cells at transistor level.
      - schematic cell, ``snm`` with mismatch
    * - Supply current, alternating write and read at 50 MHz
      - at most 200 uA
-     - 197.1 uA
+     - 177.3 uA
      - tt
      - 256 extracted cells and drawn leaves, ``power``
    * - Standby leakage
      - at most 250 nA
-     - 55.3 nA
+     - 51.1 nA
      - tt
      - 256 extracted cells and drawn leaves, ``leakage``
    * - Standby leakage at 105 C (stretch)
      - at most 2 uA
-     - 5.54 uA, missed
+     - 5.49 uA, missed
      - ff
      - 256 extracted cells and drawn leaves, ``leakage``
    * - Read bitline split at SAE
      - at least 72 mV
-     - 200.9 mV
+     - 437.5 mV
      - ss
      - extracted cell and drawn leaves, ``read_margin``
    * - Write complete before WWL falls, slack
      - at least 0 ns
-     - 4.762 ns
+     - 4.710 ns
      - ss
      - extracted cell and drawn leaves, ``read_margin``
    * - Rise of the low node after a write
      - at most 70 mV
-     - 6.87 mV
+     - 6.83 mV
      - ff
      - extracted cell and drawn leaves, ``read_margin``
    * - Sense amplifier offset sigma, 30 samples, read stacks on the bitlines
      - at most 8 mV
-     - 5.99 mV (tt 5.42)
+     - 6.26 mV (tt 5.59)
      - ff
      - extracted amplifier with mismatch, ``sa_offset``
    * - Write with the capacitor attached

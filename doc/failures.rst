@@ -874,3 +874,17 @@ Substrate ties beside the mirrored slice
   0.01 um.
 - Fix: a tie keeps 0.11 um from the edge, and its pSD runs to the edge and
   merges with the mirror's.
+
+Planted early SAE tap no longer failing
+---------------------------------------
+
+- Seen: in the clean-clone CI run of the rebuilt read path, the fault
+  ``sae_tap_early`` (SAE tapped after the replica chain's second stage in
+  place of its fourth) left a split at SAE of 73.7 mV at worst, over the
+  72 mV row, so signoff found no catch and ended SIGNOFF FAIL.
+- Cause: the resized enables bring RWL 0.27 ns earlier at ss, and the
+  split at SAE grew from 200.9 to 437.5 mV, so two stages of the chain are
+  no longer needed for the row.
+- Fix: the planted slip is now the SAE gate taking start, the chain's
+  input, in place of its tap. It leaves 0.05 to 58.1 mV at the five
+  corners (read_margin on a patched copy).

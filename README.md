@@ -97,11 +97,13 @@ The offset bench reads two extracted cells' stacks on bitlines that carry 14 mor
 | Samples' hysteresis | 0.53 to 1.50 mV | 0.59 to 1.65 mV |
 | Reads a sample, both states | 9 to 14 | 9 to 16 |
 
-The old drawn amplifier read 272.2 fJ at tt on this bench, so the read energy fell by 32 %, and the 150 fJ goal is missed: the pairs kept their gate area for the offset row (`doc/sense_amp.rst`). `make sa-offset-corners` runs the offset bench once at ss, sf and fs, outside CI:
+The old drawn amplifier read 272.2 fJ at tt on this bench, so the read energy fell by 32 %, and the 150 fJ goal is missed: the pairs kept their gate area for the offset row (`doc/sense_amp.rst`). `make sa-offset-corners` runs the offset bench once at ss, sf and fs, outside CI, in about 12 minutes on 2 cores. Every corner is within the 8 mV of the row:
 
 | Corner (sa-offset-corners, 30 samples, extracted amplifier) | Sigma | Mean | Samples' hysteresis |
 |---|---|---|---|
-@SAC_ROWS@
+| ss | 4.83 mV | -2.52 mV | -0.28 to 0.17 mV |
+| sf | 5.49 mV | -2.23 mV | 0.91 to 1.82 mV |
+| fs | 5.65 mV | -3.04 mV | 0.25 to 1.21 mV |
 
 The power bench gives each block its own supply and prints its share (power, tt, CI run, 256 extracted cells and drawn leaves). The goal of the read path's rebuild was 160 uA. The amplifiers fell from 83.9 to 57.3 uA, and the control rose from 45.6 to 51.7 uA with the larger SAE and RDEN drivers, so the total is 177.3 uA and the goal is missed. `doc/power.rst` gives the earlier attempts toward the specification's 150 uA goal.
 
@@ -122,7 +124,7 @@ The strike on q is the worse polarity at every corner but sf, where the strike o
 Every planted fault is caught in CI:
 
 - `tg_gate_cd` (TN1's gate contacted to CD in the layout script, GDS rebuilt): qcrit_ratio falls to 0.977 at fs, 1.068 at tt, 1.087 at ss and 1.140 at ff. At sf the fast PMOS alone carries q to the capacitor and the ratio stays at 1.742, so the fault fails four of the five corners.
-- `sae_tap_early` (SAE tapped after the chain's second stage in place of its fourth, in the schematic and in the layout script): with the drawn leaves the split at SAE falls to 0.58 mV at ss and stays below 72 mV at all five corners, 59.5 mV at most.
+- `sae_tap_early` (the control's SAE gate takes start, the replica chain's input, in place of its tap): the split at SAE falls to 0.05 mV at ss and stays below 72 mV at all five corners, 58.1 mV at most. The chain's tap two stages early, the fault before the read path's rebuild, now leaves 73.7 mV at worst and no longer fails the row (`doc/failures.rst`).
 - `mim_edge` (the MIM moved to within the MIM space of the tile edge): DRC of the array fails on MIM.b.
 - `tg_gate_cd_model` (the same gate-polarity slip, run through the model): the model's ratio falls to 0.977 at fs and fails `model_ratio_q` at four of the five corners. At sf it gives 1.742, for the same reason as above.
 - `latch_dummy_missing` (the layout script draws MNL1's half of the lower row of the sense amplifier's NMOS latch pair without its end dummy, `signoff/sense_amp.toml`): the systematic offset of the drawn amplifier reaches 18.3 to 28.6 mV (ff) against 1.5 mV, at all five corners.
@@ -163,7 +165,7 @@ Every drawn leaf has a configuration of its own with the five locked corners and
 | WDEN to the write bitline below 10 % of VDD, 16 extracted cells (our row) | at most 1 ns | 0.381 ns (tt 0.233) | ss | write_driver, every corner (`signoff/write_driver.toml`) |
 | Systematic offset of the drawn amplifier, no mismatch (our row) | at most 1.5 mV | 0.249 mV (tt 0.245, ss 0.236), within the bench's 0.25 mV resolution | ff | sa_systematic, every corner (`signoff/sense_amp.toml`) |
 | Hysteresis of the drawn amplifier, rising less falling sweep, SAE low 1.5 ns (our row) | at most 2 mV | 1.250 mV (0.235 at most elsewhere) | sf | sa_systematic, every corner (`signoff/sense_amp.toml`) |
-| Read of word 15, columns 14 and 15, RDEN to Q (our row) | at most 2.5 ns | @CORE@ | ss | core_read, every corner, extracted core (`signoff/core.toml`) |
+| Read of word 15, columns 14 and 15, RDEN to Q (our row) | at most 2.5 ns | 2.191 ns (tt 1.466, sf 1.895, ff 1.167, fs 1.127), against 2.385 ns before | ss | core_read, every corner, extracted core (`signoff/core.toml`) |
 | Wrong values of Q14 and Q15 after that read (our row) | 0 | 0 at every corner | | core_read, every corner, extracted core |
 
 The extracted cell carries its share of every line. On the extracted array each line is within 10 % of sixteen times the cell's share (WWL 39.7 against 36.1 fF, RWL 29.0 against 29.7, CD 22.5 against 21.9, CDB 38.2 against 38.5, WBL 18.6 against 18.6, RBL 15.3 against 14.8 fF), so the pattern, power and leakage benches carry the array's loads through the extracted cells, and the array's estimated wire loads are gone.
@@ -172,11 +174,20 @@ Our own LU.b and wide-metal space scripts (`jacora/rules.py`) find no violation 
 
 ## Open items
 
-Every part of the specification is built. `signoff/pending` holds four rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), the read access stretch row, missed at ss by 39 ps with the drawn leaves after one attempt (`doc/failures.rst`), the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row, and the CI budget of 200 CPU-minutes, missed at 229.2 and 252.3 in two runs (`doc/cpu.rst`).
+Every part of the specification is built. `signoff/pending` holds three rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row, and CI's CPU budget, missed at @CPU@ CPU-minutes against 180 (`doc/cpu.rst`).
 
-The offset bench's smallest RWL pulse already splits the bitlines by about 5.7 mV at ff, so five of its 30 samples there are read with a step of 2.8 to 5.6 mV, and at ss its widest read is too small. Its stimulus is not mended yet (`doc/failures.rst`).
+The read path's goals, which gate nothing, are printed and recorded:
 
-The supply current's goal of 150 uA at tt, which gates nothing, is missed after three recorded attempts (`doc/power.rst`). The best figure on the drawn periphery is 197.1 uA, within the 200 uA limit.
+| Goal | Figure | Run |
+|---|---|---|
+| Read access at most 2.5 ns at every corner | met, 2.374 ns at ss; 2.557 ns at ss with 1.08 V and 105 C, a crossing | pattern, CI run and `make pattern-crossings`, extracted |
+| Supply current at most 160 uA at tt | missed, 177.3 uA | power, CI run, extracted |
+| Read energy at most 150 fJ at tt | missed, 185.2 fJ | sa_read, CI run, extracted |
+| SAE to Q at most 0.8 ns at ss | missed, 1.350 / 1.321 ns rising / falling | sa_systematic, CI run, extracted |
+| Sense amplifier at most 18 um tall | met, 17.69 um | layout |
+| Core area down by a tenth | met, 12411 against 14703 um2 | layout |
+
+The supply current's goal of 150 uA at tt from the specification is missed after four recorded attempts (`doc/power.rst`). The best figure is 177.3 uA, within the 200 uA limit.
 
 ## Sign-off
 
@@ -197,7 +208,7 @@ The whole of CI took 40.3 minutes on 8 cores on this machine, from a clean clone
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges from `crossings/jacora_crossings.toml`, outside CI, in about 30 minutes on one core. It was not rerun with the drawn periphery, so `doc/crossings.rst` gives the last landing's figures.
 
-`make -j5 pattern-crossings` runs the whole pattern once at five crossings, outside CI, in about 35 minutes on 5 cores: ss at 1.08 V and 105 C, where gear stopped the pattern with "timestep too small" until vntol went to 10 uV (`doc/failures.rst`), and the four crossings above. Every crossing gave 0 bit errors, and read access was 3.294 ns at worst (ss at 1.08 V and 105 C), within the 6 ns row and over the 3 ns stretch row (`doc/crossings.rst`).
+`make -j5 pattern-crossings` runs the whole pattern once at five crossings, outside CI, in about 45 minutes on 5 cores: ss at 1.08 V and 105 C, where gear stopped the pattern with "timestep too small" until vntol went to 10 uV (`doc/failures.rst`), and the four crossings above. On the rebuilt read path every crossing gave 0 bit errors, and read access was 2.557 ns at worst (ss at 1.08 V and 105 C), within the 6 ns row and the 3 ns stretch row (`doc/crossings.rst`).
 
 ## CPU time
 
