@@ -332,3 +332,39 @@ the power deck is the one of the run before, to the digits printed:
 The pattern is 143 of the 229 CPU-minutes, and device evaluation is most of
 its time, so what is left is the pattern's devices. The extracted sense
 amplifiers are 992 of its 4772 transistors.
+
+The rebuilt read path
+---------------------
+
+The lighter amplifier was meant to take CI to 180 CPU-minutes. It did not
+lighten the pattern. The drawn amplifier extracts to 59 devices against 62
+before, because its matched pairs keep four fingers each and their end
+dummies, so the 16 amplifiers are 944 of the pattern's transistors against
+992, and the pattern took 142.9 CPU-minutes against 143.0 (both CI runs, by
+run folder). Fewer fingers would have cut about 20 devices an amplifier, 7 %
+of the pattern, which still leaves CI well above 180.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (CI, by run folder)
+     - Before (min)
+     - Rebuilt read path (min)
+   * - pattern, 5 corners
+     - 143.0
+     - 142.9
+   * - sa_offset, 60 samples
+     - 20.7
+     - 12.7
+   * - sa_systematic and its fault, 10 runs
+     - 5.5
+     - 4.7 (sa_systematic), 9.1 for the whole configuration
+   * - Whole of CI, CPU
+     - 229.2 and 252.3
+     - 217.5
+
+sa_offset is cheaper because each read is shorter (589 iterations and 177
+time points against 805 and 264 at tt) and changes its sources with
+``alter``, though a sample now takes 9 to 16 reads from both states of Q
+against 9. sa_systematic costs more, with 0.5 mV steps over twice the
+decisions, so that its hysteresis row has the resolution for 2 mV.

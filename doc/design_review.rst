@@ -374,7 +374,8 @@ was rebuilt after them.
        every deck keeps gear. The power deck solves with KLU (same figures,
        14 % less time), and sa_offset reads a sample 9 times instead of 13
        with the same offsets. CI took 229.2 and 252.3 CPU-minutes in two
-       runs, over the 200 budget.
+       runs, over the 200 budget, and 217.5 after the read path's rebuild,
+       over its 180.
      - The README's CPU table, summed from the CI run's own log;
        ``doc/cpu.rst`` with both methods' figures and iteration counts side
        by side; the row ``ci_cpu_budget`` in ``signoff/pending``.

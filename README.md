@@ -174,7 +174,7 @@ Our own LU.b and wide-metal space scripts (`jacora/rules.py`) find no violation 
 
 ## Open items
 
-Every part of the specification is built. `signoff/pending` holds three rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row, and CI's CPU budget, missed at @CPU@ CPU-minutes against 180 (`doc/cpu.rst`).
+Every part of the specification is built. `signoff/pending` holds three rows of our own: the hot standby leakage stretch row, missed and out of reach by three recorded attempts (`doc/leakage.rst`), the LU.b and wide-metal rules, which run in `make test` because signoff cannot take them as a row, and CI's CPU budget, missed at 217.5 CPU-minutes against 180 (`doc/cpu.rst`).
 
 The read path's goals, which gate nothing, are printed and recorded:
 
@@ -200,7 +200,7 @@ make signoff     # builds everything and runs signoff run on each configuration 
 make test        # builds everything and runs the tests of the project's own measurements
 ```
 
-The whole of CI took 40.3 minutes on 8 cores on this machine, from a clean clone of this landing with an empty HOME, and 229.2 CPU-minutes in all, against a budget of 200. On 2 cores the same sum would take about 115 minutes, against CI's 120. A second clean-clone run of the same sources, after the docs were written, took 44.1 minutes and 252.3 CPU-minutes (the macro's configuration 227.3 against 206.1), with the same figures, so the CPU time of one run moves by about 10 % with the machine's load. The table under CPU time gives each run. The pattern is the longest run, 28 to 30 minutes a corner, against its bench's limit of 80 minutes. `doc/cpu.rst` gives the solver and bench changes that we tried: the trapezoidal method took 17 to 25 % fewer iterations on the pattern but moved its read access by up to 5.4 % at ff, sf and fs, because it stepped across the Q edges, so every deck keeps gear, and the budget is missed.
+The whole of CI took 37.1 minutes on 8 cores on this machine, from a clean clone of this landing with an empty HOME, and 217.5 CPU-minutes in all, against a budget of 180. On 2 cores the same sum would take about 109 minutes, against CI's 120, so the budget is missed and the room it was meant to leave is not there. An earlier clean-clone run of the same circuits, whose planted early-SAE fault was no longer caught, gave the same figures in 37.8 minutes and 222.3 CPU-minutes. The runs before the read path's rebuild took 229.2 and 252.3 CPU-minutes. The table under CPU time gives each run. The pattern is the longest run, 27 to 29 minutes a corner, against its bench's limit of 80 minutes. `doc/cpu.rst` gives the solver and bench changes that we tried: the trapezoidal method took 17 to 25 % fewer iterations on the pattern but moved its read access by up to 5.4 % at ff, sf and fs, because it stepped across the Q edges, so every deck keeps gear. The rebuilt amplifier did not lighten the pattern, because it still extracts to 59 devices with its fingers and end dummies.
 
 `.ci/run` installs what it uses (make and python3-venv from apt, a virtual environment in `build/` with numpy, scipy, matplotlib, pytest, klayout and cocotb from PyPI), runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`. On 4 cores or more it starts `signoff/jacora.toml` on all cores but two and runs the other configurations one after another beside it on those two. On 3 cores or fewer the macro's configuration gets every core, and the others follow it. It prints the wall and CPU time of the tests and of each configuration. Every package that the project imports was served by PyPI. ngspice, Icarus Verilog, xschem, KLayout, Magic, netgen, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts ($FLOW_HOME) and signoff come with the machine, and `.ci/run` fails when one is missing.
 
@@ -216,33 +216,33 @@ One thread a simulation. The first table is the CPU time that `.ci/run` printed 
 
 | Part of CI | CPU-minutes | Wall |
 |---|---|---|
-| `make test`, the build and 332 tests | 1.2 | 1.0 min |
-| `signoff/jacora.toml` | 206.1 | 39.3 min |
-| `signoff/core.toml` | 7.8 | 4.6 min |
-| `signoff/sense_amp.toml` | 5.6 | 3.4 min |
-| `signoff/array.toml` | 5.4 | 3.1 min |
-| `signoff/bitcell.toml`, `precharge.toml`, `replica_chain.toml`, `row_driver.toml`, `write_driver.toml` | 3.1 | 1.6 min |
-| Whole of `.ci/run` | 229.2 | 40.3 min |
+| `make test`, the build and 358 tests | 1.2 | 1.0 min |
+| `signoff/jacora.toml` | 191.2 | 36.1 min |
+| `signoff/sense_amp.toml` | 9.1 | 5.5 min |
+| `signoff/core.toml` | 7.4 | 4.3 min |
+| `signoff/array.toml` | 5.7 | 3.4 min |
+| `signoff/bitcell.toml`, `precharge.toml`, `replica_chain.toml`, `row_driver.toml`, `write_driver.toml` | 2.9 | 1.6 min |
+| Whole of `.ci/run` | 217.5 | 37.1 min |
 
-On 2 cores the 229.2 CPU-minutes take at least 115 minutes, so CI is then at the edge of its 120 minutes, and the budget of 200 CPU-minutes is missed (`signoff/pending`, `doc/cpu.rst`). The second table splits the runs by bench, from each run folder's first and last file. These are wall times with other runs sharing the cores, so their sum (254 minutes) is above the CPU time.
+On 2 cores the 217.5 CPU-minutes take at least 109 minutes, within CI's 120 but over the budget of 180 CPU-minutes (`signoff/pending`, `doc/cpu.rst`). The second table splits the runs by bench, from each run folder's first and last file. These are wall times with other runs sharing the cores, so their sum is above the CPU time.
 
 | Configuration | Bench | What | Runs | Time a run | All runs |
 |---|---|---|---|---|---|
-| jacora | pattern | deck, 68 cycles, word 15 and column 15 real, drawn leaves, controller in front | 5 corners | 28.0 to 29.1 min | 143.0 min |
-| jacora | sa_offset | deck, two read stacks and the amplifier, 9 search reads (7 where one is metastable) | 30 samples at tt and ff | 15 to 29 s | 20.7 min |
-| jacora | power | deck, full array, 12 cycles, KLU | tt | 6.3 min | 6.3 min |
-| jacora | model | command, block simulations, model and transistor bisections of both polarities | 5 corners | 1.1 to 1.7 min | 6.7 min |
-| jacora | read_margin | deck, one column | 5 corners | 0.6 to 1.5 min | 4.5 min |
-| jacora | qcrit, qcrit_nq | command, two bisections each | 5 corners each | 0.4 to 0.5 min | 4.2 min |
-| jacora | snm | deck, both transfer curves | 5 corners and 200 samples | about 1 s | 2.5 min |
-| jacora | flow | command, stock OpenROAD flow and OpenSTA, 2 cores | 1 | 1.4 min | 1.4 min |
-| jacora | leakage | deck, full array, stopped clock, 100 us | tt, ff | 0.5 min | 0.9 min |
-| jacora | sa_read | deck, two wide reads and a bisection, no mismatch | tt, ff | 0.5 min | 0.9 min |
+| jacora | pattern | deck, 68 cycles, word 15 and column 15 real, drawn leaves, controller in front | 5 corners | 26.8 to 28.9 min | 138.7 min |
+| jacora | sa_offset | deck, two read stacks and the amplifier, a search from each state of Q, 9 to 16 reads | 30 samples at tt and ff | 8 to 19 s | 13.0 min |
+| jacora | power | deck, full array, 12 cycles, KLU | tt | 6.5 min | 6.5 min |
+| jacora | model | command, block simulations, model and transistor bisections of both polarities | 5 corners | 1.0 to 1.3 min | 5.7 min |
+| jacora | read_margin | deck, one column, line loads from the extracted leaves | 5 corners | 0.7 to 1.6 min | 4.5 min |
+| jacora | qcrit, qcrit_nq | command, two bisections each | 5 corners each | 0.3 to 0.5 min | 3.7 min |
+| jacora | snm | deck, both transfer curves | 5 corners and 200 samples | about 1 s | 2.7 min |
+| jacora | flow | command, stock OpenROAD flow and OpenSTA, 2 cores | 1 | 1.6 min | 1.6 min |
+| jacora | leakage | deck, full array, stopped clock, 100 us | tt, ff | 0.5 to 0.6 min | 1.1 min |
+| jacora | sa_read | deck, two full reads and the search from both states, no mismatch | tt, ff | 0.3 min | 0.5 min |
 | jacora | bist | command, cocotb in Icarus | 1 | 0.2 min | 0.2 min |
-| jacora | faults | four planted faults, each rebuilt and rerun on its rows | 4 | | 26.1 min of reruns, 14.7 min of builds |
-| core | core_read | deck, extracted core, one read | 5 corners | 1.3 to 1.5 min | 6.9 min |
-| array | array_read | deck, extracted array | 5 corners | 0.8 to 1.0 min | 4.6 min |
-| sense_amp | sa_systematic | deck, one amplifier, 196 decisions, and its fault | 5 corners twice | 0.5 to 0.7 min | 5.5 min |
+| jacora | faults | four planted faults, each rebuilt and rerun on its rows | 4 | 0.2 to 6.2 min | 13.0 min |
+| core | core_read | deck, extracted core, one read | 5 corners | 1.2 to 1.5 min | 6.7 min |
+| array | array_read | deck, extracted array | 5 corners | 0.9 to 1.1 min | 4.8 min |
+| sense_amp | sa_systematic | deck, one amplifier, 388 decisions in 0.5 mV steps, and its fault | 5 corners twice | 0.9 to 1.0 min | 4.7 min and the fault's reruns |
 | bitcell, row_driver, replica_chain, precharge, write_driver | one short deck each | | 5 corners each | 19 s at most | 2.7 min |
 
 Every run finishes within half of its bench's time limit: the pattern's limit is 80 minutes, and every other bench has signoff's 30 minutes or the limit in its configuration.
@@ -258,7 +258,7 @@ DRC, LVS and extraction take 10 to 40 s a configuration. The pattern and power t
 | `layout/` | the KLayout script that draws every leaf, tiles the array and assembles the core, and the plot script |
 | `rtl/` | jacora_bist, the March C- controller, in SystemVerilog |
 | `benches/` | ngspice decks, and the controller's cocotb tests in `benches/bist/` |
-| `jacora/` | post scripts, the command benches (qcrit, model, bist, flow), the load-cell and gate-level netlist scripts, the pattern sequences, the datasheet's plots and our LU.b and wide-metal script |
+| `jacora/` | post scripts, the command benches (qcrit, model, bist, flow), the load-cell, line-load and gate-level netlist scripts, the pattern sequences, the datasheet's plots and our LU.b and wide-metal script |
 | `tests/` | pytest tests of every measurement, their cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the macro's, one for each drawn leaf, the array's and the core's), the locked limits and the pending list |
 | `crossings/` | the configuration of the runs at the crossings, outside CI |
