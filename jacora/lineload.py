@@ -1,5 +1,4 @@
 import json
-import math
 import re
 import sys
 from dataclasses import dataclass
@@ -147,16 +146,6 @@ def deck(header, lines, netlists, stubs):
     return "\n".join(text)
 
 
-def printed(log, name):
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.I | re.M)
-    if len(found) != 1:
-        raise LineLoadError(f"the run printed {name} {len(found)} times")
-    value = float(found[0].rstrip(","))
-    if not math.isfinite(value):
-        raise LineLoadError(f"{name} is {value}")
-    return value
-
-
 def line_loads(folder, run_folder, lines=LINES):
     """Each line's load subcircuit text, and its leaf's and devices' capacitance."""
     folder, run_folder = Path(folder), Path(run_folder)
@@ -177,8 +166,8 @@ def line_loads(folder, run_folder, lines=LINES):
 
     result = []
     for index, (line, body) in enumerate(stubs):
-        leaf = printed(log, f"cap_leaf{index}")
-        devices = printed(log, f"cap_load{index}")
+        leaf = loadcell.printed(log, f"cap_leaf{index}")
+        devices = loadcell.printed(log, f"cap_load{index}")
         if leaf <= 0 or devices < -SMALLEST:
             raise LineLoadError(f"{line.pin} measured {leaf:.4g} F on {line.cell} and {devices:.4g} F on its devices")
         if devices > leaf * (1 + SLACK):

@@ -18,17 +18,16 @@ COMPLETE_FRACTION = 0.9
 
 
 def load(path):
-    columns = spice.read_table(path, COLUMNS)
+    present = []
+    if os.path.isfile(path):
+        header = [word.lower() for word in open(path).readline().split()]
+        present = [name for name in CHAIN if name in header]
+    columns = spice.read_table(path, COLUMNS + present)
     if columns[0].size < 10:
         raise ValueError(f"{path}: {columns[0].size} rows")
     if np.any(np.diff(columns[0]) <= 0):
         raise ValueError(f"{path}: time does not increase")
-    data = dict(zip(COLUMNS, columns))
-    header = [word.lower() for word in open(path).readline().split()]
-    present = [name for name in CHAIN if name in header]
-    if present:
-        data.update(zip(present, spice.read_table(path, present)))
-    return data
+    return dict(zip(COLUMNS + present, columns))
 
 
 def first_rise(data, name, start, stop, half):

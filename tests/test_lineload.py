@@ -60,7 +60,7 @@ def test_copies_are_wider_devices_in_parallel(tmp_path):
     lines += [f"let c_{name} = -imag(i(v{name})) / (2 * pi * 10e6)" for name in names]
     lines += ["print " + " ".join(f"c_{name}" for name in names), ".endc", ".end", ""]
     log = spice.run("\n".join(lines), tmp_path / "copies", "copies")
-    value = {name: lineload.printed(log, f"c_{name}") for name in names}
+    value = {name: loadcell.printed(log, f"c_{name}") for name in names}
     for tag in ("low", "high"):
         assert value[f"{tag}15"] == pytest.approx(15 * value[f"{tag}1"], rel=0.01)
     # the tail's channel forms once SAE is high
